@@ -1,0 +1,55 @@
+Nukiva common-mode rejection at 50 Hz
+.include ../spice/input_stage.spice
+.include ../spice/difference_stage.spice
+.include ../spice/nukiva.spice
+.include fixture.spice
+
+* Supplies and reference
+vdd vdd 0 {vdd}
+vddio vddio 0 {vdd}
+vref vref_source 0 0.6
+rref vref_source vref 100
+
+* Bridge on a common-mode source, nulling source in series with inp
+vcm common 0 dc 0 ac 0
+xbridge common bp bn bridge
+vsig inp bp dc 0 ac 0
+rinn bn inn 1m
+
+* Macro with the code from the parameter, pd low
+vpd pdin 0 0
+xdrivers vddio 0 pdin pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pin_drivers
+xdut vdd 0 inp inn vref out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 nukiva
+cload out 0 2p
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* Null at each code, then compare differential and common-mode gain
+foreach trim_code 0 127 -127
+  alterparam code=$trim_code
+  reset
+  dc vsig -20m 20m 0.5m
+  let supply_ua = -1e6 * i(vdd)
+  if vecmin(supply_ua) < 2
+    echo "bias did not start at code $trim_code"
+    quit 1
+  end
+  meas dc null_v when v(out)=v(vref)
+  echo "code $trim_code nulled at $&null_v V"
+  alter vsig dc=$&null_v
+  alter vsig ac=1
+  alter vcm ac=0
+  ac lin 1 50 50
+  let differential = mag(v(out))
+  set differential_plot = $curplot
+  alter vsig ac=0
+  alter vcm ac=1
+  ac lin 1 50 50
+  let common_mode = mag(v(out))
+  let cmrr_db = db({$differential_plot}.differential / common_mode)
+  print cmrr_db
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+* Nukiva bench fixture
+
+* Trim code as a parameter
+* Each pin takes one bit of the two's complement code, so alterparam code=N
+* followed by reset moves every pin together.
+.param code=0
+.func codebit(c, k) {floor((c + 256) / k) - 2 * floor((c + 256) / (2 * k))}
+
+* Bridge of four 5 kOhm arms excited at 0.6 V from its own common node
+.subckt bridge low bp bn
+vex ex low 0.6
+rtop_p ex bp 5k
+rbot_p bp low 5k
+rtop_n ex bn 5k
+rbot_n bn low 5k
+.ends bridge
+
+* Pin drivers from kit buffers on their own supply
+.subckt pin_drivers vddio vss pdin pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
+xpd pd pdin vddio vss sg13g2_buf_1
+vc7 c7 vss {vdd * codebit(code, 128)}
+vc6 c6 vss {vdd * codebit(code, 64)}
+vc5 c5 vss {vdd * codebit(code, 32)}
+vc4 c4 vss {vdd * codebit(code, 16)}
+vc3 c3 vss {vdd * codebit(code, 8)}
+vc2 c2 vss {vdd * codebit(code, 4)}
+vc1 c1 vss {vdd * codebit(code, 2)}
+vc0 c0 vss {vdd * codebit(code, 1)}
+xb7 trim7 c7 vddio vss sg13g2_buf_1
+xb6 trim6 c6 vddio vss sg13g2_buf_1
+xb5 trim5 c5 vddio vss sg13g2_buf_1
+xb4 trim4 c4 vddio vss sg13g2_buf_1
+xb3 trim3 c3 vddio vss sg13g2_buf_1
+xb2 trim2 c2 vddio vss sg13g2_buf_1
+xb1 trim1 c1 vddio vss sg13g2_buf_1
+xb0 trim0 c0 vddio vss sg13g2_buf_1
+.ends pin_drivers
+
+* Macro with its three feedback loops broken for loop-gain runs
+* This is the macro's own hierarchy with a test source and a test current at
+* each amplifier output. A1's inverting input is a port of its own (a1_inn),
+* which a bench ties to fb1 or drives through a break.
+.subckt broken_loops vdd vss inp inn vref out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fb1 a1_inn
+xbias vdd vss pd vbp vbpc bias
+xdecoder trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd sign mag6 mag5 mag4 mag3 mag2 mag1 mag0 vdd vss trim_decoder
+xdac vdd vss vbp pd sign mag6 mag5 mag4 mag3 mag2 mag1 mag0 trim_up trim_down trim_dac
+xa1 vdd vss inp a1_inn o1a vbp vbpc trim_up lo1 ota
+xa2 vdd vss inn fb2 o2a vbp vbpc trim_down lo2 ota
+xnetwork vss o1 fb1 fb2 o2 input_network
+xa3 vdd vss pos neg outa vbp vss ld3 lo3 ota
+xquad vss o1 o2 vref pos neg out difference_network
+vtest1 o1a o1 dc 0 ac 0
+vtest2 o2a o2 dc 0 ac 0
+vtest3 outa out dc 0 ac 0
+itest1 vss o1 dc 0 ac 0
+itest2 vss o2 dc 0 ac 0
+itest3 vss out dc 0 ac 0
+.ends broken_loops
