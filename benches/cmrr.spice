@@ -30,7 +30,7 @@ set num_threads=1
 foreach trim_code 0 127 -127
   alterparam code=$trim_code
   reset
-  dc vsig -20m 20m 0.5m
+  dc vsig -20m 20m 1m
   let supply_ua = -1e6 * i(vdd)
   if vecmin(supply_ua) < 2
     echo "bias did not start at code $trim_code"

@@ -75,7 +75,14 @@ foreach held 0 3m -3m
     alter @i.xloops.itest3[acmag] = 0
     let loop_gain = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
     let loop_db = db(loop_gain)
+    * cph takes the branch of the first point. A loop gain whose phase at
+    * 10 Hz lies just past -180 deg starts on the +180 deg branch, so that
+    * branch is moved down by a turn.
     let loop_phase = 180 / pi * cph(loop_gain)
+    let phase_start = loop_phase[0]
+    if phase_start > 90
+      let loop_phase = loop_phase - 360
+    end
     meas ac crossover_hz when loop_db=0 fall=1
     meas ac crossover_phase find loop_phase when loop_db=0 fall=1
     let margin = 180 + crossover_phase

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second review added two
+cases later. The table lists each finding with the case that fails, its
+severity, the fix and the test or run that covers it. Runs are schematic
+runs of ``signoff/nukiva.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Code +127 adds about 9 mV of input offset, so out rails and a bench
+       at that code reads a clipped operating point.
+     - serious
+     - Every bench at a large code first nulls the output with the bridge
+       imbalance (a .dc sweep) and measures there.
+     - trim_range, noise and cmrr benches at codes 0, +127 and -127
+   * - R2
+     - A low-resistance feedback network leaves A2 about 560 of open-loop
+       gain, and the gain reads 39.26 dB.
+     - serious
+     - R1 of 49 and Rg of 2 units of 40 kOhm, 1 MOhm quad units, a
+       1.5 uA second stage, and cascodes in the first stage.
+     - gain row at every corner, project row input_open_loop (74 dB)
+   * - R3
+     - A search that reads only signs leaves up to one LSB, and about one
+       sample in ten misses 60 uV.
+     - serious
+     - The last step reads code-1, code and code+1 as analog values and
+       keeps the smallest.
+     - tests/test_trim.py (0.9 LSB case), offset_trimmed row
+   * - R4
+     - A sum of single-bit offsets misses the atanh law's cubic term by
+       about 27 uV at full code.
+     - serious
+     - The model is to sum the fourteen bit currents and apply the atanh
+       law. The model is not built yet.
+     - model_agreement row, pending
+   * - R5
+     - At out = 0.9 V the feedback resistor takes part of A3's load
+       current and its phase margin falls near 40 deg.
+     - serious
+     - 1 MOhm quad units and a 1.5 uA second stage, stability runs with
+       the bridge held at +3 mV and -3 mV.
+     - stability bench at rest and at out = 0.3 V and 0.9 V
+   * - R6
+     - A3's input capacitance behind R2 and R3 puts a pole near its
+       crossover.
+     - serious
+     - Matched MIM C3 and C3' across R3 and R3', nulling resistor on Cc.
+     - stability_difference row at every corner
+   * - R7
+     - The input OTAs' common-mode loop has a feedback factor near 1
+       against the inverting input's capacitance.
+     - serious
+     - Pair bulk tied to the tail, 1 pF Cf across each R1, nulling
+       resistor, gm6 well above the loop's crossover.
+     - stability_input_common_mode row, at rest and at +3 mV and -3 mV
+   * - R8
+     - pd forced only the magnitude, so the sign is unknown with pd high
+       and unknown trim pins.
+     - serious
+     - sign = trim7 and not pd, magnitude gated after the -128
+       saturation.
+     - decoder_reset row (Icarus, X and Z on the trim pins with pd high)
+   * - R9
+     - A railed or stuck output reads as a finite value and the search
+       returns -127 with no error, and +127 + 1 wraps to -128.
+     - serious
+     - Stop on a reading within 50 mV of a rail and on a final residual
+       above one LSB times the gain, clamp the neighbour codes.
+     - tests/test_trim.py (railed, garbled and full-range cases)
+   * - R10
+     - The DAC current does not follow the tail current, so common mode
+       moves the trim correction and CMRR falls at full code.
+     - serious
+     - Cascoded tail. The runs showed two larger terms, which were fixed
+       with gate-driven cascodes on the input pair and by routing both
+       signs to diode-side load nodes.
+     - cmrr row at codes 0, +127 and -127, every corner, 30 samples;
+       met at tt and slow, missed at fast for lack of first-stage
+       headroom (pending, with its attempts in the design failures)
+   * - R11
+     - Four 200 um2 PMOS input devices alone give 9.5 uVrms.
+     - serious
+     - Input devices of 700 um2, NMOS loads of 400 um2 in series stacks.
+     - noise row at slow and 70 C
+   * - R12
+     - o1 fed A3's inverting side, so out fell with inp - inn.
+     - minor
+     - o1 feeds A3(+) through R2'.
+     - gain bench sign check, trim_range bench
+   * - R13
+     - The trim range at slow had no margin.
+     - minor
+     - Range centred near 8.5 mV at tt.
+     - trim_range rows at every corner
+   * - R14
+     - The CMRR budget had no margin and missed A3.
+     - minor
+     - Quad units of 2460 um2, A3 as the same OTA.
+     - cmrr row
+   * - R15
+     - The start-up injected during power-down.
+     - minor
+     - pd disables the start-up.
+     - start_up_power_down row, project row power_down_current
+   * - R16
+     - The drift row needs an offset sigma near 0.55 mV or less.
+     - minor
+     - Larger input devices.
+     - offset_drift and offset_sigma stretch rows
+   * - R17
+     - A 50 ms transient at a 1 us step takes about 20 minutes a corner.
+     - minor
+     - Transient benches fix their maximum step.
+     - CI run time
+   * - C1
+     - With the bridge at rest the output sits near vref even if the
+       bias never wakes, so the power-down row reads about 0 us. A pd pin
+       that does nothing passes too.
+     - serious
+     - The startup bench holds the bridge at +2 mV, requires the settled
+       output to be vref + 200 mV within 0.3 dB after the supply ramp and
+       after the pd release, and reports the vdd current with pd high.
+     - start_up_supply and start_up_power_down rows, project row
+       power_down_current (100 nA)
+   * - C2
+     - Swapped or wrongly weighted upper magnitude bits still trim small
+       offsets and pass trim_range, and a model copied from the circuit
+       agrees with it.
+     - serious
+     - The model bench must fail unless every one-code step of the
+       transistor offset from -127 to +127 is positive and below 100 uV.
+       The model bench is not built yet.
+     - pending (model_code_steps)
