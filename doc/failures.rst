@@ -90,13 +90,15 @@ Operating point lost at the nulled point
    point after nulling.
    *Cause.* Source and gmin stepping failed from a cold start with the
    rhigh internal nodes nearly floating.
-   *Fix.* A shunt from every node to ground in the sign-off's simulator
-   options. At rshunt = 1e12 one slow sample (27) still stopped the same
-   way; at rshunt = 1e10 every sample converged. 10 GOhm is twenty times
-   the tail's resistance of about 0.5 GOhm. The shunts only load the
-   nodes, so gain and CMRR figures can only come out lower, and the
-   shunts from nodes near vdd add to the supply current that the
-   startup bench reads in power-down.
+   *Fix.* A shunt from every node to ground. At rshunt = 1e12 in the
+   sign-off's simulator options one slow sample (27) still stopped the
+   same way; at 1e10 every sample converged. But at 1e10 for every bench
+   the gain and startup transients at slow stopped at 3 us into the supply
+   ramp ("timestep too small", node vref), and ran to the end at 1e12 or
+   with no shunt. So the sign-off keeps 1e12, and only the cmrr deck sets
+   1e10. 10 GOhm is twenty times the tail's resistance of about 0.5 GOhm.
+   Every CMRR figure in the project's documents comes from the deck with
+   that shunt.
 
 Phase margin read on the wrong branch
    *Symptom.* The stability bench gave a 414 deg margin for the input
