@@ -100,6 +100,20 @@ Operating point lost at the nulled point
    Every CMRR figure in the project's documents comes from the deck with
    that shunt.
 
+Transients stopped in the supply ramp
+   *Symptom.* The gain and startup benches at slow (with a 10 GOhm node
+   shunt), and the power bench at tt (with a 1 TOhm shunt), stopped about
+   2 to 3 us into the 10 us supply ramp with "timestep too small",
+   naming node vref.
+   *Cause.* Not pinned down. The failure moved with the shunt value, and
+   the same power deck ran to the end with a 0.2 us maximum step or with
+   vref ramped beside the supply: the time-step control fails in the ramp
+   at the benches' 2 us and 20 us maximum steps.
+   *Fix.* The ramp has a corner every 0.5 us, the same line in 20
+   segments. Each corner is a breakpoint at which the step starts small
+   again. The power deck at tt (1 TOhm) and the gain deck at slow
+   (10 GOhm) then ran to the end, at 9.86 uW and 40.04 dB.
+
 Phase margin read on the wrong branch
    *Symptom.* The stability bench gave a 414 deg margin for the input
    pair's loop with the bridge held at +3 mV at fast.
