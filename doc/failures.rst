@@ -55,7 +55,7 @@ CMRR lost at full trim code
 
 CMRR lost at the fast corner (open)
    *Symptom.* With the cascoded pair, the cmrr bench meets the row at tt
-   (88.5 dB) and at slow (92.5 dB on the worst of 30 samples), but gives
+   (87.8 dB) and at slow (92.5 dB), each the worst of 30 samples, but gives
    53.3 dB at fast on the worst sample, 56.4 dB of it at code 0.
    *Cause.* Too little headroom in the first stage at fast. An operating
    point of that sample at code 0 puts the tail at 0.587 V for an input

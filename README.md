@@ -29,7 +29,7 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
 
 ## Results
 
-The figures below are schematic figures (every analog block as transistors, estimated wire loads, kit standard cells for the decoder), from `signoff sim signoff/nukiva.toml BENCH --corner CORNER` on the committed design. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. No layout is drawn yet, so no figure comes from an extracted netlist, and no figure comes from a model.
+The figures below are schematic figures (every analog block as transistors, estimated wire loads, kit standard cells for the decoder). They come from the CI run of 2026-12-25 on commit da664e1: `signoff run signoff/nukiva.toml`, called by `.ci/run` on a clean clone, whose verdict was SIGNOFF FAIL only because one pending row had nothing failing under it (since removed). Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. No layout is drawn yet, so no figure comes from an extracted netlist, and no figure comes from a model.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -37,17 +37,23 @@ The figures below are schematic figures (every analog block as transistors, esti
 | output swing for 6 mV pp (gain bench) | 540 to 660 mV | 598.6 | 598.6 | 595.3 |
 | -3 dB bandwidth (bandwidth bench) | at least 10 kHz | 16.2 | 10.5 | 26.8 |
 | input noise, 0.5 Hz to 1 kHz (noise bench) | at most 8 uVrms | | 7.36 at 70 C | |
+| offset after trim, 30 samples (trim bench) | at most 60 uV | 32.6 | | |
+| offset drift 0 to 70 C, 30 samples (trim bench, stretch row) | at most 250 uV | 148.7 | | |
 | trim range, code +127 (trim_range bench) | 7 to 12 mV | 8.54 | 7.26 | 10.76 |
 | trim range, code -127 (trim_range bench) | 7 to 12 mV | 8.54 | 7.26 | 10.76 |
-| CMRR at 50 Hz, 30 samples (cmrr bench) | at least 80 dB | 88.5 | | |
+| CMRR at 50 Hz, 30 samples (cmrr bench) | at least 80 dB | 87.8 | 92.5 | **53.3, missed** |
 | power (power bench) | at most 16 uW | 9.86 | | |
-| phase margin, input differential (stability bench) | at least 45 deg | 109.3 | 109.1 | 109.2 |
-| phase margin, input common mode (stability bench) | at least 45 deg | 70.7 | 79.4 | 57.0 |
+| phase margin, input differential (stability bench) | at least 45 deg | 109.3 | 109.1 | 109.3 |
+| phase margin, input common mode (stability bench) | at least 45 deg | 70.7 | 79.5 | 57.0 |
 | phase margin, difference stage (stability bench) | at least 45 deg | 61.4 | 71.1 | 46.6 |
-| start-up after the supply ramp (startup bench) | at most 200 us | 50 | 72 | 29 |
+| start-up after the supply ramp (startup bench) | at most 200 us | 50 | 79 | 29 |
 | start-up after pd falls (startup bench) | at most 200 us | 52.9 | 65.9 | 33.9 |
-| vdd current with pd high (startup bench) | at most 100 nA | 2.7 | 0.47 | 76.2 |
-| A1 open-loop gain into its load (open_loop bench) | at least 74 dB | 89.9 | 89.3 | 75.0 |
+| vdd current with pd high (startup bench, project row) | at most 100 nA | 3.0 | 0.48 | 76.5 |
+| A1 open-loop gain into its load (open_loop bench, project row) | at least 74 dB | 89.9 | 89.3 | 75.0 |
+| DAC differential nonlinearity (trim_dac_block bench, project row) | at most 1 LSB | 0.56 | 0.47 | 0.63 |
+| tail unit source-drain voltage (bias_block bench, project row) | at least 120 mV | 184 | 145 | 246 |
+| decoder self-check failures (decoder bench, Icarus) | 0 | 0 | | |
+| decoder outputs unknown in power-down (decoder bench, Icarus) | 0 | 0 | | |
 
 Rows that are not yet met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -63,7 +69,7 @@ Run the tests:
 make test
 ```
 
-Run the sign-off of the macro at every corner, with its mismatch samples (about half an hour on 8 cores):
+Run the sign-off of the macro at every corner, with its mismatch samples (13 minutes on 8 cores in the run named under Results):
 
 ```
 make signoff
