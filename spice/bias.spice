@@ -26,8 +26,8 @@ xr4 r3 rb vss rhigh w=0.5u l=17u
 * xpt1 and xpt2 run in triode under the low gate vbpc, and their drop sets the source-drain
 * voltage of every unit device below an OTA tail cascode. xpc matches the cascode's current density.
 xmr vbpc vn vss vss sg13_lv_nmos w=0.3u l=8u        $ sinks about a tenth of the unit current to save supply current
-xpt1 pt vbpc vdd vdd sg13_lv_pmos w=0.15u l=10u     $ weak stack, about 0.18 V drop at 24 nA
-xpt2 pc vbpc pt vdd sg13_lv_pmos w=0.15u l=10u      $ as xpt1
+xpt1 pt vbpc vdd vdd sg13_lv_pmos w=0.15u l=12u     $ weak stack, about 0.2 V drop at 24 nA, so the tail units keep 30 mV at slow
+xpt2 pc vbpc pt vdd sg13_lv_pmos w=0.15u l=12u      $ as xpt1
 xpc vbpc vbpc pc vdd sg13_lv_pmos w=0.25u l=1u      $ the w=8u l=1u tail cascode scaled to 24 nA
 
 * Start the loop

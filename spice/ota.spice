@@ -9,48 +9,62 @@ xt4 tc vbp vdd vdd sg13_lv_pmos w=2u l=5u     $ bias current unit
 xtc tail vbpc tc vdd sg13_lv_pmos w=8u l=1u   $ cascode: tail resistance above 0.5 GOhm keeps the trim term out of CMRR
 
 * Input pair in its own n-well
-* The well is tied to the tail so that Cgs and Cgb follow the common mode.
+* The well is tied to the tail so that Cgs and Cgb follow the common mode. A
+* well at vdd lifts the tail 0.1 V at fast, but the body effect then moves the
+* pair's slope factor with the common mode and costs CMRR at full trim code.
 * Each device carries a wide cascode on its own gate, which holds its drain
-* about 0.12 V below the tail. The pair's drain voltage then stays fixed under
-* common mode, which would otherwise turn the unequal pair currents of a large
-* trim code into a differential error.
+* about 0.12 V below the tail, so xm1 and xm2 stay saturated. Under common mode
+* the pair's drains then stay still, and the unequal pair currents of a large
+* trim code do not turn into a differential error.
 xm1 m1d inp tail tail sg13_lv_pmos w=70u l=10u ng=7  $ sizer: 700 um2 reached at L = 10 um, gm/ID 25, gm/gds 946
 xm1c fo inp m1d tail sg13_lv_pmos w=200u l=1u ng=20  $ W/L 30 times xm1 for a 0.12 V drain-source voltage below it
 xm2 m2d inn tail tail sg13_lv_pmos w=70u l=10u ng=7  $ matched to xm1
-xm2c da inn m2d tail sg13_lv_pmos w=200u l=1u ng=20  $ matched to xm1c
+xm2c ld inn m2d tail sg13_lv_pmos w=200u l=1u ng=20  $ matched to xm1c
 
-* Self-biased cascode mirror load
-* xrb drops about 0.1 V so that the cascode gates sit above the mirror gates
-* and the stack under each cascode stays saturated near 0.19 V. The trim DAC
-* can inject at ld and lo, the low-impedance tops of the two stacks.
-xrb da db vss rhigh w=0.5u l=70u              $ 200 kOhm at 0.5 uA
-xm3c db da ld vss sg13_lv_nmos w=8.75u l=5u   $ sizer: gm/ID 25, gm/gds 42 at 0.5 uA
-xm4c fo da lo vss sg13_lv_nmos w=8.75u l=5u   $ matched to xm3c
-xm3a ld db n3a vss sg13_lv_nmos w=10u l=10u   $ four in series: 400 um2 and an effective gm/ID near 10
-xm3b n3a db n3b vss sg13_lv_nmos w=10u l=10u
-xm3e n3b db n3c vss sg13_lv_nmos w=10u l=10u
-xm3d n3c db vss vss sg13_lv_nmos w=10u l=10u
-xm4a lo db n4a vss sg13_lv_nmos w=10u l=10u   $ matched to the xm3 stack
-xm4b n4a db n4b vss sg13_lv_nmos w=10u l=10u
-xm4e n4b db n4c vss sg13_lv_nmos w=10u l=10u
-xm4d n4c db vss vss sg13_lv_nmos w=10u l=10u
+* Mirror load in weak inversion
+* The diode side has no cascode, so ld sits one stack Vgs above ground, and the
+* output side's cascode takes its gate from a replica of the diode side, so lo
+* sits at the ld voltage. The trim DAC injects at ld and lo.
+xm3a ld ld n3a vss sg13_lv_nmos w=20u l=10u ng=4     $ four in series: 800 um2 for flicker, W/L 0.5 for gm/ID near 25
+xm3b n3a ld n3b vss sg13_lv_nmos w=20u l=10u ng=4
+xm3e n3b ld n3e vss sg13_lv_nmos w=20u l=10u ng=4
+xm3d n3e ld vss vss sg13_lv_nmos w=20u l=10u ng=4
+xm4a lo ld n4a vss sg13_lv_nmos w=20u l=10u ng=4     $ matched to the xm3 stack
+xm4b n4a ld n4b vss sg13_lv_nmos w=20u l=10u ng=4
+xm4e n4b ld n4e vss sg13_lv_nmos w=20u l=10u ng=4
+xm4d n4e ld vss vss sg13_lv_nmos w=20u l=10u ng=4
+xm4c fo vcn lo vss sg13_lv_nmos w=40u l=5u ng=4      $ wide for a low vdsat, 10 um fingers like the replica
 
-* Second stage, 1.5 uA
-xm6 out fo vss vss sg13_lv_nmos w=4.75u l=7.5u $ sizer: gm/ID 14, gm/gds 43, so fo sits inside the cascode's range
+* Cascode gate from a half-current replica
+* Every replica finger matches a load finger in width and current, because the
+* kit's threshold moves with finger width: 20 um single fingers against 10 um
+* ones put lo 20 mV above ld.
+xr0 vcn vbp vdd vdd sg13_lv_pmos w=2u l=5u           $ one bias unit, half the current of a load side
+xrc vcn vcn rs vss sg13_lv_nmos w=20u l=5u ng=2      $ half of xm4c
+xrs0 rs rs rn0 vss sg13_lv_nmos w=10u l=10u ng=2     $ half of the load stack
+xrs1 rn0 rs rn1 vss sg13_lv_nmos w=10u l=10u ng=2
+xrs2 rn1 rs rn2 vss sg13_lv_nmos w=10u l=10u ng=2
+xrs3 rn2 rs vss vss sg13_lv_nmos w=10u l=10u ng=2
+
+* Second stage, 2.0 uA
+xm6 out fo vss vss sg13_lv_nmos w=6u l=7.5u  $ fo near 0.28 V at every corner, so the pair cascodes keep 45 mV at fast
 xl1 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
 xl2 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
 xl3 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
 xl4 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
 xl5 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
 xl6 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
+xl7 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
+xl8 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
 
 * Miller compensation
-xrz out nz vss rhigh w=1u l=120u              $ 165 kOhm, above 1/gm6 to move the zero into the left half-plane
-xcc nz fo cap_cmim w=35u l=35u                $ 1.84 pF, 74 deg at unity gain into 2 pF
+xrz out nz vss rhigh w=1u l=240u              $ 330 kOhm, the left half-plane zero near the fast corner's crossovers
+xcc nz fo cap_cmim w=31u l=31u                $ 1.45 pF, for 12 kHz of closed-loop bandwidth at slow
 
 * Estimated wire loads
 cw_tail tail vss 15f                          $ 150 um of Metal2 across the pair at 0.1 fF/um
 cw_fo fo vss 10f                              $ 100 um of Metal2 at 0.1 fF/um
-cw_da da vss 10f                              $ 100 um of Metal2 at 0.1 fF/um
+cw_ld ld vss 15f                              $ 150 um of Metal2 along the load stack at 0.1 fF/um
+cw_lo lo vss 15f                              $ 150 um of Metal2 along the load stack at 0.1 fF/um
 cw_out out vss 10f                            $ 100 um of Metal3 at 0.1 fF/um
 .ends ota
