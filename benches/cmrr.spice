@@ -22,9 +22,7 @@ xdrivers vddio 0 pdin pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pin_dri
 xdut vdd 0 inp inn vref out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 nukiva
 cload out 0 2p
 
-* A 10 GOhm shunt on every node, in place of the sign-off's 1 TOhm: one
-* slow mismatch sample lost its operating point after nulling without it.
-.option method=gear reltol=1e-4 rshunt=1e10
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 

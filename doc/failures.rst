@@ -53,36 +53,96 @@ CMRR lost at full trim code
    to the diode-side load nodes of A1 and A2, which move 0.1 mV per volt.
    The cmrr bench then gave 88.5 dB on the worst of 30 samples at tt.
 
-CMRR lost at the fast corner (open)
-   *Symptom.* With the cascoded pair, the cmrr bench meets the row at tt
-   (87.8 dB) and at slow (92.5 dB), each the worst of 30 samples, but gives
+CMRR lost at the fast corner
+   *Symptom.* With the cascoded pair, the cmrr bench met the row at tt
+   (87.8 dB) and at slow (92.5 dB), each the worst of 30 samples, but gave
    53.3 dB at fast on the worst sample, 56.4 dB of it at code 0.
    *Cause.* Too little headroom in the first stage at fast. An operating
-   point of that sample at code 0 puts the tail at 0.587 V for an input
+   point of that sample at code 0 put the tail at 0.587 V for an input
    common mode of 0.3 V. The constant-gm bias raises the tail current to
-   1.9 uA at fast, so the drop on xrb grows to 0.147 V and lifts da to
-   0.417 V: the input cascode xm2c is left 0.065 V and the output-side load
-   cascode xm4c 0.078 V, both below saturation.
+   1.9 uA at fast, so the drop on the self-biased cascode's resistor grew
+   to 0.147 V and lifted the diode-side drain to 0.417 V. The input
+   cascode xm2c was left 45 mV below its vdss, and the load cascodes 58
+   to 91 mV below theirs.
    *Attempts.* Each on a scratch copy of the OTA, with the cmrr bench at
-   the corners named:
+   the corners named. The first three used the self-biased mirror:
 
-   1. M6 3 um wide, xrb 50 um long, and input cascodes 400 um wide, one at
-      a time: each traded one code's figure against another's at fast,
-      and none met the row.
+   1. M6 3 um wide, the cascode resistor 50 um long, and input cascodes
+      400 um wide, one at a time: each traded one code's figure against
+      another's at fast, and none met the row.
    2. Wells of the pair and of its cascodes tied to vdd, cascodes 0.5 um
       long, M6 3 um wide: the body effect lifts the tail by about 0.1 V at
-      fast. Fast 74.6 dB (codes +127 and -127 at 75 to 79 dB on every
-      sample), tt 89.7 dB, but slow 77.8 dB: at 1.08 V the raised tail
-      leaves the tail units 0.148 V (0.126 V needed) and the pair
-      0.087 V (0.099 V needed).
+      fast. Fast 74.6 dB, tt 89.7 dB, but slow 77.8 dB.
    3. As 2, with the cascodes' well at the tail: fast 74.8 dB, slow
       75.3 dB.
+   4. A weak-inversion mirror stack with an uncascoded diode side, and
+      the output-side cascode biased from a replica, with the pair
+      cascodes narrowed to 2 to 5 times the pair's W/L to raise the
+      ceiling: the pair's lower halves fell into triode, and with them
+      the open-loop gain at fast (62 to 70 dB) and the CMRR at +-127 (64
+      to 70 dB at fast, nominal).
+   5. As 4, with the pair's well at vdd and cascodes 28 times the pair:
+      every first-stage device but one saturated at fast, but CMRR at
+      +-127 stayed at 77 to 79 dB at slow and at fast (nominal). With the
+      bulk fixed, the pair's slope factor moves with the tail voltage, and
+      with it the offset that a given trim current makes.
+   6. As 4, with the pair's well at the tail and cascodes 28 times the
+      pair (so both halves of the self-cascode saturate), and M6 widened
+      until the pair cascodes keep 45 mV at fast: fast 87.1 dB, slow
+      105.8 dB, tt 118.8 dB (nominal).
 
-   *Fix.* None yet. Moving the tail helps one corner and hurts the other,
-   so the committed OTA keeps the pair's well at the tail, and the row
-   stays on the pending list with 53.3 dB at fast. The first stage needs
-   a bias whose cascode drop does not grow with the constant-gm current,
-   which belongs to the corner tuning of the blocks.
+   *Fix.* Attempt 6, committed. With the sign-magnitude DAC of the time
+   it gave 91.6 dB at tt, 90.2 dB at slow and 84.1 dB at fast on the worst
+   of 30 samples. The CMRR at full code follows the pair cascodes' margin
+   closely at fast: 74 dB nominal with 8 to 15 mV, 87 dB with 45 to
+   52 mV. The price is the output-side load cascode, in the next note.
+
+Load cascode short of saturation (open)
+   *Symptom.* The margin bench reads the output-side load cascode xm4c
+   of A1 and A2 at -46 mV at tt, -45 mV at slow and -43 mV at fast, vds
+   against the model's vdss, while every other first-stage device clears
+   its vdss by 16 mV or more.
+   *Cause.* At fast the tail sits only 0.294 V above the 0.3 V input, and
+   the chain below it needs the pair (0.13 V with its cascode 28 times as
+   wide), the pair cascode with the 45 mV that CMRR needs (0.16 V), the
+   load cascode (0.13 V) and the load stack (0.2 V). That is about 0.62 V
+   against 0.59 V. The second stage holds fo near 0.28 V at every corner,
+   so the same fo that protects the pair cascodes at fast starves the
+   load cascode at tt and slow. In weak inversion the model's vdss is
+   about 4.5 kT/q, and the cascode at 2 to 3 kT/q still raises the
+   first stage's gain: the open_loop bench gives 83.5 dB at fast against
+   66 to 72 dB with no load cascode at all.
+   *Attempts.* Scratch copies, margin and cmrr benches, nominal:
+
+   1. A narrower M6 that lifts fo: the load cascode clears at tt and slow,
+      but the pair cascodes lose their margin at fast, and CMRR at +-127
+      falls to 74 dB there.
+   2. Pair cascodes 12 times the pair at 2 and 3 um length, for a lower
+      pair drain voltage: load cascode -20 mV at fast and -31 mV at slow,
+      CMRR at fast 80.5 and 81.6 dB nominal, too close to the row for the
+      mismatch samples.
+   3. A pair of two 35 um by 10 um devices in series (W/L 1.75), which
+      lifts the tail 75 mV at fast: every device clears at tt and fast
+      and the load cascode reaches -2 mV at slow, but CMRR at fast falls
+      to 66 to 71 dB nominal, and the trim range spreads by 1.64 between
+      slow and fast, which leaves no DAC current with margin inside 7 to
+      12 mV.
+   4. The cascode's replica drop made with a 0.25 uA current through
+      rhigh, to lower lo at slow: lo moves 140 mV between slow and fast,
+      which fixes slow and breaks fast.
+
+   The row stays on the pending list with -46 mV. It needs about 50 mV
+   more tail at fast, which the 0.3 V input common mode and a PMOS pair
+   whose |Vgs| is 0.29 V at ff and 70 C do not give.
+
+Threshold that moves with finger width
+   *Symptom.* With a 10 um wide replica stack and cascode beside 20 um
+   wide load devices at the same current density, lo sat 19 mV above ld
+   at tt.
+   *Cause.* The kit's threshold voltage depends on the finger width.
+   *Fix.* Every load device is drawn as 10 um fingers (ng = 2 or 4) and
+   the replica as the same fingers at half the count. lo then sits within
+   2 mV of ld.
 
 Operating point lost at the nulled point
    *Symptom.* 7 of 30 slow mismatch samples of the cmrr bench stopped
@@ -92,13 +152,19 @@ Operating point lost at the nulled point
    rhigh internal nodes nearly floating.
    *Fix.* A shunt from every node to ground. At rshunt = 1e12 in the
    sign-off's simulator options one slow sample (27) still stopped the
-   same way; at 1e10 every sample converged. But at 1e10 for every bench
-   the gain and startup transients at slow stopped at 3 us into the supply
-   ramp ("timestep too small", node vref), and ran to the end at 1e12 or
-   with no shunt. So the sign-off keeps 1e12, and only the cmrr deck sets
-   1e10. 10 GOhm is twenty times the tail's resistance of about 0.5 GOhm.
-   Every CMRR figure in the project's documents comes from the deck with
-   that shunt.
+   same way, so the cmrr deck set its own 1e10 (the gain and startup
+   transients at slow stopped in the supply ramp at 1e10, so the sign-off
+   kept 1e12). 10 GOhm is only twenty times the tail's resistance of about
+   0.5 GOhm, so that figure was a bench artefact of unknown size. With
+   the reworked first stage every sample converges on the sign-off's 1e12
+   alone, and the deck's own shunt is gone. The same 30 samples run both
+   ways, with the sign-magnitude DAC of the time (scratch runs of the cmrr
+   bench with --samples 30), give worst figures of 91.62 and 91.55 dB at
+   tt and 90.16 and 90.48 dB at slow, with and without the 10 GOhm shunt.
+   Of the 90 values at each corner, 50 at tt and 36 at slow agree within
+   0.5 dB. Values below 100 dB differ by up to 0.74 dB at tt and 1.25 dB
+   at slow, and values above 100 dB by up to 14 dB, because there the
+   shunts' own common-mode paths are a large part of what is measured.
 
 Transients stopped in the supply ramp
    *Symptom.* The gain and startup benches at slow (with a 10 GOhm node
