@@ -1,11 +1,11 @@
 * Nukiva input stage
-.subckt input_stage vdd vss inp inn o1 o2 vbp vbpc trim_up trim_down
+.subckt input_stage vdd vss inp inn o1 o2 vbp vbpc trim_ld trim_lo
 
 * Input amplifiers
-* The trim DAC reaches the diode-side load node of each. The output-side
-* nodes follow the second stage's input under common mode and stay inside.
-xa1 vdd vss inp fb1 o1 vbp vbpc trim_up lo1 ota
-xa2 vdd vss inn fb2 o2 vbp vbpc trim_down lo2 ota
+* The trim DAC steers its current between A1's two load nodes. A2's load
+* nodes stay inside.
+xa1 vdd vss inp fb1 o1 vbp vbpc trim_ld trim_lo ota
+xa2 vdd vss inn fb2 o2 vbp vbpc ld2 lo2 ota
 
 * Gain network
 xnetwork vss o1 fb1 fb2 o2 input_network

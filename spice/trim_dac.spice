@@ -126,4 +126,19 @@ xtermd lo vgl termm vdd sg13_lv_pmos w=0.6u l=4u        $ as xleg7d
 * Add wire loads
 cw_vgl vgl vss 10f                                      $ 100 um of Metal1 along the ladder at 0.1 fF/um
 cw_tap7 tap7 vss 2f                                     $ 20 um of Metal1 at 0.1 fF/um
+cw_tap6 tap6 vss 2f
+cw_tap5 tap5 vss 2f
+cw_tap4 tap4 vss 2f
+cw_tap3 tap3 vss 2f
+cw_tap2 tap2 vss 2f
+cw_tap1 tap1 vss 2f
+cw_tap0 tap0 vss 2f
+cw_leg7 leg7 vss 2f                                     $ 20 um of Metal1 from the unit to its switches at 0.1 fF/um
+cw_leg6 leg6 vss 2f
+cw_leg5 leg5 vss 2f
+cw_leg4 leg4 vss 2f
+cw_leg3 leg3 vss 2f
+cw_leg2 leg2 vss 2f
+cw_leg1 leg1 vss 2f
+cw_leg0 leg0 vss 2f
 .ends trim_dac
