@@ -59,7 +59,9 @@ xref26 tap7 vbp ref2_5 vdd sg13_lv_pmos w=2u l=5u
 * while it is low, so ld takes b units of I_ref/256 and lo the other 256 - b. A unit is two
 * devices in series on one gate. A unit of one device gives its leg about 0.2 % less than half
 * at every tap, which the top carry multiplies by 512. Splitting the unit 12 um over 4 um brings
-* the top carries within 3 % of one LSB at tt, slow and fast.
+* the top carries within 3 % of one LSB at tt, slow and fast. The ladder's gate tunnelling takes
+* part in that balance. Without it the carry from 127 to 128 falls to 0.65 LSB at fast, so check
+* the carries again after any change to the unit.
 xleg7s leg7m vgl tap7 vdd sg13_lv_pmos w=0.6u l=12u     $ ladder unit with xleg7d, W/L 0.6/16 keeps vgl + Vsg within the reference's range
 xleg7d leg7 vgl leg7m vdd sg13_lv_pmos w=0.6u l=4u      $ drain end of the unit
 xld7 ld code7 leg7 vss sg13_lv_nmos w=0.15u l=0.13u     $ NMOS, since a PMOS barely conducts near 0.2 V. Minimum area, since its gate current reaches ld or lo
