@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/nukiva.toml
 BENCH ?= gain
 CORNER ?= tt
+JOBS ?= 4
 
 .PHONY: all sizer ota-sizes decoder bench test signoff crossings clean
 
@@ -29,6 +30,10 @@ test: sizer
 
 signoff:
 	signoff run $(CONFIG)
+
+# Block benches at the corner crossings, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py -j $(JOBS)
 
 clean:
 	rm -rf build
