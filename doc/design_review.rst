@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second review added two
-cases later. The table lists each finding with the case that fails, its
-severity, the fix and the test or run that covers it. Runs are schematic
-runs of ``signoff/nukiva.toml``.
+The plan was reviewed before design work, a second review added two cases
+later, and a review of the first landed design added the F cases. The
+table lists each finding with the case that fails, its severity, the fix
+and the test or run that covers it. Runs are schematic runs of
+``signoff/nukiva.toml``, and crossing runs of ``benches/crossings.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -67,8 +68,7 @@ runs of ``signoff/nukiva.toml``.
      - pd forced only the magnitude, so the sign is unknown with pd high
        and unknown trim pins.
      - serious
-     - sign = trim7 and not pd, magnitude gated after the -128
-       saturation.
+     - Every decoder output is gated by pd after the -128 saturation.
      - decoder_reset row (Icarus, X and Z on the trim pins with pd high)
    * - R9
      - A railed or stuck output reads as a finite value and the search
@@ -82,11 +82,9 @@ runs of ``signoff/nukiva.toml``.
        moves the trim correction and CMRR falls at full code.
      - serious
      - Cascoded tail. The runs showed two larger terms, which were fixed
-       with gate-driven cascodes on the input pair and by routing both
-       signs to diode-side load nodes.
-     - cmrr row at codes 0, +127 and -127, every corner, 30 samples;
-       met at tt and slow, missed at fast for lack of first-stage
-       headroom (pending, with its attempts in the design failures)
+       with gate-driven cascodes on the input pair and by steering the
+       DAC current between load nodes that sit still under common mode.
+     - cmrr row at codes 0, +127 and -127, every corner, 30 samples
    * - R11
      - Four 200 um2 PMOS input devices alone give 9.5 uVrms.
      - serious
@@ -133,7 +131,7 @@ runs of ``signoff/nukiva.toml``.
      - start_up_supply and start_up_power_down rows, project row
        power_down_current (100 nA)
    * - C2
-     - Swapped or wrongly weighted upper magnitude bits still trim small
+     - Swapped or wrongly weighted upper code bits still trim small
        offsets and pass trim_range, and a model copied from the circuit
        agrees with it.
      - serious
@@ -141,3 +139,83 @@ runs of ``signoff/nukiva.toml``.
        transistor offset from -127 to +127 is positive and below 100 uV.
        The model bench is not built yet.
      - pending (model_code_steps)
+   * - F1
+     - At fast the constant-gm tail current nearly doubles, the
+       self-biased cascode's resistor lifts the mirror's diode side to
+       0.41 V, and the pair and load cascodes fall into triode. CMRR falls
+       to 53 dB on the worst sample, at every code.
+     - serious
+     - Mirror stack in weak inversion with an uncascoded diode side, so
+       ld sits one stack Vgs above ground, and pair cascodes 28 times the
+       pair, so both halves of each self-cascode saturate.
+     - cmrr row, every corner, 30 samples; project row
+       first_stage_margin (margin bench)
+   * - F2
+     - The mirror's output side has no room either: fo is pinned near
+       0.30 V at fast by M6, and the load cascode plus the stack need
+       0.31 V.
+     - serious
+     - Output-side cascode biased from a half-current replica of the
+       diode side, M6 at 2 uA sized so that fo sits near 0.28 V at every
+       corner and the pair cascodes keep 45 mV at fast. The load cascode
+       stays about 45 mV below the model's vdss at every corner, which
+       leaves the open-loop gain at 83 dB or more. Not fixed: the chain
+       needs about 50 mV more tail at fast than a 0.3 V input gives.
+     - project rows first_stage_margin (pending, -46 mV) and
+       input_open_loop; design failure "Load cascode short of saturation"
+   * - F3
+     - Positive codes reach A1's load and negative codes A2's, while the
+       DAC must inject into one input OTA.
+     - serious
+     - Offset-binary code (trim + 128) into an 8-stage M-2M ladder whose
+       legs are steered between A1's ld and lo, so the total into A1 is
+       constant and ld - lo runs from -127 to +127 LSB. The decoder
+       changes with it.
+     - trim_range, cmrr and noise rows at codes 0 and +-127; decoder
+       bench
+   * - F3b
+     - A cascode at the DAC output has no room at slow, and without one
+       the moving output-side node costs about 85 dB of CMRR.
+     - minor
+     - No DAC cascode. Both DAC outputs land on nodes that sit still
+       under common mode: ld is the diode, lo the replica-biased
+       cascode's source.
+     - cmrr row at codes +-127, every corner, 30 samples
+   * - F4
+     - The cmrr deck set its own 10 GOhm node shunt, twenty times the
+       tail resistance that sets CMRR's trim term.
+     - minor
+     - Shunt removed. The reworked first stage reaches every operating
+       point on the sign-off's 1 TOhm shunt. The shunt moved single-code
+       figures above 100 dB by up to 14 dB and the worst sample by
+       0.3 dB.
+     - cmrr row; design failure "Operating point lost at the nulled
+       point"
+   * - F6
+     - A device-parameter row cannot run on an extracted netlist, where
+       devices are renumbered.
+     - minor
+     - The margin bench probes A1 and A2 as ota instances in the
+       broken-loop fixture, and the ota cell stays a schematic.
+     - project row first_stage_margin
+   * - F8
+     - Thin margins where the drawn input stage will cost most:
+       bandwidth 10.5 kHz at slow, 46.6 deg on the difference stage at
+       fast, trim range 7.26 mV at slow, noise 7.36 uVrms.
+     - minor
+     - Miller capacitor 1.45 pF with a 330 kOhm nulling resistor and a
+       2 uA second stage, and the DAC reference raised to 4/9 of a bias
+       unit. Aims: 12 kHz at slow, 50 deg on every loop, 7.5 to 11.5 mV.
+     - bandwidth, stability, trim_range and noise rows
+   * - F9
+     - The one-code step across +-63/+-64 was 32 uV against a 67 uV mean,
+       and with mismatch the top carry is the first step to approach
+       zero. A single-device ladder unit gives each leg about 0.26 %
+       less than half of its tap, which the top carry multiplies.
+     - serious
+     - Each ladder unit is two devices in series on one gate (12 um over
+       4 um), and the legs are steered by switches so that every unit
+       stays on.
+     - project row trim_dac_dnl, with the carry steps printed by the
+       trim_dac_block bench; the model bench's code-step check (pending)
+

@@ -20,6 +20,7 @@ BENCHES = [
     "bias_block",
     "trim_dac_block",
     "open_loop",
+    "margin",
     "stability",
     "trim_range",
     "cmrr",

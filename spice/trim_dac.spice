@@ -29,8 +29,9 @@ xgate1 gate1 vbp gate0 vdd sg13_lv_pmos w=2u l=5u       $ as xgate0
 xgate2 vgl vbp gate1 vdd sg13_lv_pmos w=2u l=5u         $ as xgate0
 xgaten vgl vgl vss vss sg13_lv_nmos w=3u l=20u          $ long diode, 0.19 to 0.23 V over the corners at 83 nA
 
-* Mirror 3/7 of the bias unit into the ladder
-* Three parallel stacks of seven unit devices give I_ref = 3/7 x 0.25 uA = 107 nA with exact unit ratios.
+* Mirror 4/9 of the bias unit into the ladder
+* Four parallel stacks of nine unit devices give I_ref = 4/9 x 0.25 uA = 111 nA with exact unit
+* ratios, which centres the trim range between slow and fast.
 xrefen ref_s pd vdd vdd sg13_lv_pmos w=1u l=0.3u        $ breaks the reference path while pd is high
 xref00 ref0_0 vbp ref_s vdd sg13_lv_pmos w=2u l=5u      $ unit device of the bias
 xref01 ref0_1 vbp ref0_0 vdd sg13_lv_pmos w=2u l=5u
@@ -38,21 +39,36 @@ xref02 ref0_2 vbp ref0_1 vdd sg13_lv_pmos w=2u l=5u
 xref03 ref0_3 vbp ref0_2 vdd sg13_lv_pmos w=2u l=5u
 xref04 ref0_4 vbp ref0_3 vdd sg13_lv_pmos w=2u l=5u
 xref05 ref0_5 vbp ref0_4 vdd sg13_lv_pmos w=2u l=5u
-xref06 tap7 vbp ref0_5 vdd sg13_lv_pmos w=2u l=5u
+xref06 ref0_6 vbp ref0_5 vdd sg13_lv_pmos w=2u l=5u
+xref07 ref0_7 vbp ref0_6 vdd sg13_lv_pmos w=2u l=5u
+xref08 tap7 vbp ref0_7 vdd sg13_lv_pmos w=2u l=5u
 xref10 ref1_0 vbp ref_s vdd sg13_lv_pmos w=2u l=5u
 xref11 ref1_1 vbp ref1_0 vdd sg13_lv_pmos w=2u l=5u
 xref12 ref1_2 vbp ref1_1 vdd sg13_lv_pmos w=2u l=5u
 xref13 ref1_3 vbp ref1_2 vdd sg13_lv_pmos w=2u l=5u
 xref14 ref1_4 vbp ref1_3 vdd sg13_lv_pmos w=2u l=5u
 xref15 ref1_5 vbp ref1_4 vdd sg13_lv_pmos w=2u l=5u
-xref16 tap7 vbp ref1_5 vdd sg13_lv_pmos w=2u l=5u
+xref16 ref1_6 vbp ref1_5 vdd sg13_lv_pmos w=2u l=5u
+xref17 ref1_7 vbp ref1_6 vdd sg13_lv_pmos w=2u l=5u
+xref18 tap7 vbp ref1_7 vdd sg13_lv_pmos w=2u l=5u
 xref20 ref2_0 vbp ref_s vdd sg13_lv_pmos w=2u l=5u
 xref21 ref2_1 vbp ref2_0 vdd sg13_lv_pmos w=2u l=5u
 xref22 ref2_2 vbp ref2_1 vdd sg13_lv_pmos w=2u l=5u
 xref23 ref2_3 vbp ref2_2 vdd sg13_lv_pmos w=2u l=5u
 xref24 ref2_4 vbp ref2_3 vdd sg13_lv_pmos w=2u l=5u
 xref25 ref2_5 vbp ref2_4 vdd sg13_lv_pmos w=2u l=5u
-xref26 tap7 vbp ref2_5 vdd sg13_lv_pmos w=2u l=5u
+xref26 ref2_6 vbp ref2_5 vdd sg13_lv_pmos w=2u l=5u
+xref27 ref2_7 vbp ref2_6 vdd sg13_lv_pmos w=2u l=5u
+xref28 tap7 vbp ref2_7 vdd sg13_lv_pmos w=2u l=5u
+xref30 ref3_0 vbp ref_s vdd sg13_lv_pmos w=2u l=5u
+xref31 ref3_1 vbp ref3_0 vdd sg13_lv_pmos w=2u l=5u
+xref32 ref3_2 vbp ref3_1 vdd sg13_lv_pmos w=2u l=5u
+xref33 ref3_3 vbp ref3_2 vdd sg13_lv_pmos w=2u l=5u
+xref34 ref3_4 vbp ref3_3 vdd sg13_lv_pmos w=2u l=5u
+xref35 ref3_5 vbp ref3_4 vdd sg13_lv_pmos w=2u l=5u
+xref36 ref3_6 vbp ref3_5 vdd sg13_lv_pmos w=2u l=5u
+xref37 ref3_7 vbp ref3_6 vdd sg13_lv_pmos w=2u l=5u
+xref38 tap7 vbp ref3_7 vdd sg13_lv_pmos w=2u l=5u
 
 * Split the reference in the M-2M ladder
 * Each leg is one unit, which its switches steer to ld while its code bit is high and to lo
