@@ -54,7 +54,7 @@ xb0 trim0 c0 vddio vss sg13g2_buf_1
 .subckt broken_loops vdd vss inp inn vref out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fb1 a1_inn
 xbias vdd vss pd vbp vbpc bias
 xdecoder trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd code7 code6 code5 code4 code3 code2 code1 code0 vdd vss trim_decoder
-xdac vdd vss vbp pd code7 code6 code5 code4 code3 code2 code1 code0 trim_ld trim_lo trim_dac
+xdac vdd vss vbp pd code7 code6 code5 code4 code3 code2 code1 code0 trim_ld trim_lo ld2 lo2 trim_dac
 xa1 vdd vss inp a1_inn o1a vbp vbpc trim_ld trim_lo ota
 xa2 vdd vss inn fb2 o2a vbp vbpc ld2 lo2 ota
 xnetwork vss o1 fb1 fb2 o2 input_network

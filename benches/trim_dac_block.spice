@@ -44,7 +44,7 @@ xbuf0 code0 code0_a vdd 0 sg13g2_buf_1
 
 * DAC on its own supply, with ammeters on ld and lo
 vsupply vdd vdd_dac 0
-xdac vdd_dac 0 vbp pd code7 code6 code5 code4 code3 code2 code1 code0 ld_pin lo_pin trim_dac
+xdac vdd_dac 0 vbp pd code7 code6 code5 code4 code3 code2 code1 code0 ld_pin lo_pin bal_ld bal_lo trim_dac
 vld ld_pin ld 0
 vlo lo_pin lo 0
 
@@ -55,6 +55,10 @@ xldn ld ld 0 0 sg13_lv_nmos w={load_w} l={load_l}
 xlop1 lo vbp vdd vdd sg13_lv_pmos w=2u l=5u
 xlop2 lo vbp vdd vdd sg13_lv_pmos w=2u l=5u
 xlon lo lo 0 0 sg13_lv_nmos w={load_w} l={load_l}
+
+* Load the balance pair with the same diodes
+xbaln bal_ld bal_ld 0 0 sg13_lv_nmos w={load_w} l={load_l}
+xbalo bal_lo bal_lo 0 0 sg13_lv_nmos w={load_w} l={load_l}
 
 * 1 fF on every node: without it the transient stopped with "timestep too small"
 * at a few code edges, depending on corner and load voltage.

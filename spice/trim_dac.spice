@@ -1,5 +1,5 @@
 * Offset-binary trim DAC
-.subckt trim_dac vdd vss vbp pd code7 code6 code5 code4 code3 code2 code1 code0 ld lo
+.subckt trim_dac vdd vss vbp pd code7 code6 code5 code4 code3 code2 code1 code0 ld lo bal_ld bal_lo
 
 * Invert the code for the lo switches
 xinv7p code7_b code7 vdd vdd sg13_lv_pmos w=0.3u l=1u   $ long, for low leakage in power-down at fast
@@ -141,9 +141,58 @@ xlo0 lo code0_b leg0 vss sg13_lv_nmos w=0.15u l=0.13u
 xterms termm vgl tap0 vdd sg13_lv_pmos w=0.6u l=12u     $ terminating unit, always into lo
 xtermd lo vgl termm vdd sg13_lv_pmos w=0.6u l=4u        $ as xleg7d
 
+
+* Balance A2 with a standing half-scale pair
+* A1 carries the DAC current in both load stacks, and its mirror then errs by up to 80 uV
+* at code 0 against A2, because the stacks sit near the edge of saturation. A copy of the
+* reference, split by two ladder units into A2's ld and lo, loads A2 the same way. Its noise
+* from the reference stacks is common to both halves and cancels in A2.
+xbalen bal_s pd vdd vdd sg13_lv_pmos w=1u l=0.3u        $ breaks the balance path while pd is high
+xbal00 bal0_0 vbp bal_s vdd sg13_lv_pmos w=2u l=5u      $ as the reference stacks
+xbal01 bal0_1 vbp bal0_0 vdd sg13_lv_pmos w=2u l=5u
+xbal02 bal0_2 vbp bal0_1 vdd sg13_lv_pmos w=2u l=5u
+xbal03 bal0_3 vbp bal0_2 vdd sg13_lv_pmos w=2u l=5u
+xbal04 bal0_4 vbp bal0_3 vdd sg13_lv_pmos w=2u l=5u
+xbal05 bal0_5 vbp bal0_4 vdd sg13_lv_pmos w=2u l=5u
+xbal06 bal0_6 vbp bal0_5 vdd sg13_lv_pmos w=2u l=5u
+xbal07 bal0_7 vbp bal0_6 vdd sg13_lv_pmos w=2u l=5u
+xbal08 baltap vbp bal0_7 vdd sg13_lv_pmos w=2u l=5u
+xbal10 bal1_0 vbp bal_s vdd sg13_lv_pmos w=2u l=5u
+xbal11 bal1_1 vbp bal1_0 vdd sg13_lv_pmos w=2u l=5u
+xbal12 bal1_2 vbp bal1_1 vdd sg13_lv_pmos w=2u l=5u
+xbal13 bal1_3 vbp bal1_2 vdd sg13_lv_pmos w=2u l=5u
+xbal14 bal1_4 vbp bal1_3 vdd sg13_lv_pmos w=2u l=5u
+xbal15 bal1_5 vbp bal1_4 vdd sg13_lv_pmos w=2u l=5u
+xbal16 bal1_6 vbp bal1_5 vdd sg13_lv_pmos w=2u l=5u
+xbal17 bal1_7 vbp bal1_6 vdd sg13_lv_pmos w=2u l=5u
+xbal18 baltap vbp bal1_7 vdd sg13_lv_pmos w=2u l=5u
+xbal20 bal2_0 vbp bal_s vdd sg13_lv_pmos w=2u l=5u
+xbal21 bal2_1 vbp bal2_0 vdd sg13_lv_pmos w=2u l=5u
+xbal22 bal2_2 vbp bal2_1 vdd sg13_lv_pmos w=2u l=5u
+xbal23 bal2_3 vbp bal2_2 vdd sg13_lv_pmos w=2u l=5u
+xbal24 bal2_4 vbp bal2_3 vdd sg13_lv_pmos w=2u l=5u
+xbal25 bal2_5 vbp bal2_4 vdd sg13_lv_pmos w=2u l=5u
+xbal26 bal2_6 vbp bal2_5 vdd sg13_lv_pmos w=2u l=5u
+xbal27 bal2_7 vbp bal2_6 vdd sg13_lv_pmos w=2u l=5u
+xbal28 baltap vbp bal2_7 vdd sg13_lv_pmos w=2u l=5u
+xbal30 bal3_0 vbp bal_s vdd sg13_lv_pmos w=2u l=5u
+xbal31 bal3_1 vbp bal3_0 vdd sg13_lv_pmos w=2u l=5u
+xbal32 bal3_2 vbp bal3_1 vdd sg13_lv_pmos w=2u l=5u
+xbal33 bal3_3 vbp bal3_2 vdd sg13_lv_pmos w=2u l=5u
+xbal34 bal3_4 vbp bal3_3 vdd sg13_lv_pmos w=2u l=5u
+xbal35 bal3_5 vbp bal3_4 vdd sg13_lv_pmos w=2u l=5u
+xbal36 bal3_6 vbp bal3_5 vdd sg13_lv_pmos w=2u l=5u
+xbal37 bal3_7 vbp bal3_6 vdd sg13_lv_pmos w=2u l=5u
+xbal38 baltap vbp bal3_7 vdd sg13_lv_pmos w=2u l=5u
+xbalds baldm vgl baltap vdd sg13_lv_pmos w=0.6u l=12u   $ ladder unit, half of the copy
+xbaldd bal_ld vgl baldm vdd sg13_lv_pmos w=0.6u l=4u
+xbalos balom vgl baltap vdd sg13_lv_pmos w=0.6u l=12u   $ ladder unit, the other half
+xbalod bal_lo vgl balom vdd sg13_lv_pmos w=0.6u l=4u
+
 * Add wire loads
 cw_vgl vgl vss 10f                                      $ 100 um of Metal1 along the ladder at 0.1 fF/um
 cw_tap7 tap7 vss 2f                                     $ 20 um of Metal1 at 0.1 fF/um
+cw_baltap baltap vss 2f                                 $ 20 um of Metal1 at 0.1 fF/um
 cw_tap6 tap6 vss 2f
 cw_tap5 tap5 vss 2f
 cw_tap4 tap4 vss 2f
