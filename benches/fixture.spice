@@ -53,9 +53,9 @@ xb0 trim0 c0 vddio vss sg13g2_buf_1
 * which a bench ties to fb1 or drives through a break.
 .subckt broken_loops vdd vss inp inn vref out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fb1 a1_inn
 xbias vdd vss pd vbp vbpc bias
-xdecoder trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd code7 code6 code5 code4 code3 code2 code1 code0 vdd vss trim_decoder
-xdac vdd vss vbp pd code7 code6 code5 code4 code3 code2 code1 code0 trim_ld trim_lo ld2 lo2 trim_dac
-xa1 vdd vss inp a1_inn o1a vbp vbpc trim_ld trim_lo ota
+xdecoder trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd sign mag6 mag5 mag4 mag3 mag2 mag1 mag0 vdd vss trim_decoder
+xdac vdd vss vbp pd sign mag6 mag5 mag4 mag3 mag2 mag1 mag0 trim_up trim_down trim_dac
+xa1 vdd vss inp a1_inn o1a vbp vbpc trim_up trim_down ota
 xa2 vdd vss inn fb2 o2a vbp vbpc ld2 lo2 ota
 xnetwork vss o1 fb1 fb2 o2 input_network
 xa3 vdd vss pos neg outa vbp vss ld3 lo3 ota

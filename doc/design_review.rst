@@ -131,7 +131,7 @@ and the test or run that covers it. Runs are schematic runs of
      - start_up_supply and start_up_power_down rows, project row
        power_down_current (100 nA)
    * - C2
-     - Swapped or wrongly weighted upper code bits still trim small
+     - Swapped or wrongly weighted upper magnitude bits still trim small
        offsets and pass trim_range, and a model copied from the circuit
        agrees with it.
      - serious
@@ -167,19 +167,19 @@ and the test or run that covers it. Runs are schematic runs of
      - Positive codes reach A1's load and negative codes A2's, while the
        DAC must inject into one input OTA.
      - serious
-     - Offset-binary code (trim + 128) into an 8-stage M-2M ladder whose
-       legs are steered between A1's ld and lo, so the total into A1 is
-       constant and ld - lo runs from -127 to +127 LSB. The decoder
-       changes with it.
-     - trim_range, cmrr and noise rows at codes 0 and +-127; decoder
-       bench
+     - The active line goes to A1's ld for positive codes and to A1's lo
+       for negative codes, and A2's load nodes stay inside. An
+       offset-binary DAC steered between ld and lo was tried first and
+       missed offset_trimmed on 1 of 30 samples, because its largest
+       carry sits at code 0.
+     - trim_range, trim, cmrr and noise rows at codes 0 and +-127;
+       design failure "Trim DAC into A1 alone"
    * - F3b
      - A cascode at the DAC output has no room at slow, and without one
        the moving output-side node costs about 85 dB of CMRR.
      - minor
-     - No DAC cascode. Both DAC outputs land on nodes that sit still
-       under common mode: ld is the diode, lo the replica-biased
-       cascode's source.
+     - No DAC cascode. lo no longer moves: the output-side cascode's
+       gate comes from a replica, not from the moving diode side.
      - cmrr row at codes +-127, every corner, 30 samples
    * - F4
      - The cmrr deck set its own 10 GOhm node shunt, twenty times the
@@ -205,17 +205,18 @@ and the test or run that covers it. Runs are schematic runs of
      - minor
      - Miller capacitor 1.45 pF with a 330 kOhm nulling resistor and a
        2 uA second stage, and the DAC reference raised to 4/9 of a bias
-       unit. Aims: 12 kHz at slow, 50 deg on every loop, 7.5 to 11.5 mV.
+       unit. Aims: 12 kHz at slow, 50 deg on every loop, 7.5 to 11.5 mV,
+       all reached on the schematic.
      - bandwidth, stability, trim_range and noise rows
    * - F9
      - The one-code step across +-63/+-64 was 32 uV against a 67 uV mean,
        and with mismatch the top carry is the first step to approach
-       zero. A single-device ladder unit gives each leg about 0.26 %
-       less than half of its tap, which the top carry multiplies.
+       zero.
      - serious
-     - Each ladder unit is two devices in series on one gate (12 um over
-       4 um), and the legs are steered by switches so that every unit
-       stays on.
-     - project row trim_dac_dnl, with the carry steps printed by the
-       trim_dac_block bench; the model bench's code-step check (pending)
-
+     - Cause found: a single-device ladder unit gives each leg about
+       0.26 % less than half of its tap, which the top carry multiplies.
+       Units of two devices in series (12 um over 4 um) brought every
+       carry within 3 % of one LSB in the offset-binary try. Not yet in
+       the committed ladder.
+     - project row trim_dac_dnl; design failure "Top carry short in the
+       M-2M ladder"; the model bench's code-step check (pending)

@@ -91,9 +91,9 @@ CMRR lost at the fast corner
       until the pair cascodes keep 45 mV at fast: fast 87.1 dB, slow
       105.8 dB, tt 118.8 dB (nominal).
 
-   *Fix.* Attempt 6, committed. With the sign-magnitude DAC of the time
-   it gave 91.6 dB at tt, 90.2 dB at slow and 84.1 dB at fast on the worst
-   of 30 samples. The CMRR at full code follows the pair cascodes' margin
+   *Fix.* Attempt 6, committed. It gave 91.6 dB at tt, 90.2 dB at slow
+   and 84.1 dB at fast on the worst of 30 samples, in scratch runs with
+   the cmrr deck's old 10 GOhm shunt. The CMRR at full code follows the pair cascodes' margin
    closely at fast: 74 dB nominal with 8 to 15 mV, 87 dB with 45 to
    52 mV. The price is the output-side load cascode, in the next note.
 
@@ -158,9 +158,9 @@ Operating point lost at the nulled point
    0.5 GOhm, so that figure was a bench artefact of unknown size. With
    the reworked first stage every sample converges on the sign-off's 1e12
    alone, and the deck's own shunt is gone. The same 30 samples run both
-   ways, with the sign-magnitude DAC of the time (scratch runs of the cmrr
-   bench with --samples 30), give worst figures of 91.62 and 91.55 dB at
-   tt and 90.16 and 90.48 dB at slow, with and without the 10 GOhm shunt.
+   ways (scratch runs of the cmrr bench with --samples 30) give worst
+   figures of 91.62 and 91.55 dB at tt and 90.16 and 90.48 dB at slow,
+   with and without the 10 GOhm shunt.
    Of the 90 values at each corner, 50 at tt and 36 at slow agree within
    0.5 dB. Values below 100 dB differ by up to 0.74 dB at tt and 1.25 dB
    at slow, and values above 100 dB by up to 14 dB, because there the
@@ -220,6 +220,68 @@ DC sweep over behavioural code sources
    code took 41 s.
    *Cause.* Each operating point started again with gmin stepping.
    *Fix.* The block bench steps the code in a transient and samples it.
+
+Top carry short in the M-2M ladder (open)
+   *Symptom.* The one-code step across +-63/+-64 is 0.44 LSB at tt, 0.53
+   at slow and 0.37 at fast, and +-31/+-32 is 0.75, 0.81 and 0.67 LSB
+   (trim_dac_block bench, extended in a scratch copy to print its
+   carries). The DNL row still holds (0.56 LSB at tt), but with mismatch
+   the top carry is the first step to approach zero.
+   *Cause.* Not the line voltages (the active and dump lines sit within
+   1.4 mV of each other across the carry) nor the reference's output
+   resistance. In the kit's model a saturated one-device leg and the
+   series path behind it do not act as equal units: each leg takes
+   49.74 % of its tap instead of 50 %, and the top carry multiplies that
+   shortfall by the bit weight.
+   *Attempt.* In the offset-binary ladder of the next note, each unit
+   was built as two devices in series on one gate, 12 um over 4 um at
+   W = 0.6 um, with every gate at a 0.2 V bias (vgl) for headroom. The
+   carries then came within 3 % of one LSB at tt, slow and fast, and the
+   DNL to 0.016 LSB. The ladder's gate tunnelling current takes part in
+   that balance: without it the top carry fell to 0.65 LSB at fast, and
+   units of four times the area (W = 1.2 um, 24 um over 8 um) gave top
+   carries of 1.18 to 2.06 LSB.
+   *Fix.* None in the committed 7-stage ladder yet. The two-device unit
+   goes with the DAC's next rework.
+
+Trim DAC into A1 alone
+   *Symptom.* The sign-magnitude DAC steered positive codes into A1's load
+   and negative codes into A2's, while the specification has it inject
+   into one input OTA. An offset-binary DAC (code = trim + 128, 8-stage
+   ladder of the two-device units above) that steers its legs between
+   A1's ld and lo missed offset_trimmed on 1 of 30 samples: 69.98 uV at
+   tt on sample 3 (full sign-off run of signoff/nukiva.toml on that
+   design). The step from code -1 to 0 was 4.2 LSB on that sample.
+   *Cause.* Offset binary puts the largest carry (128 units, doubled by
+   the complementary steering) exactly at code 0, where the trim of a
+   small offset lands. Its mismatch spread was 1.3 LSB over 10 scratch
+   samples, against 0.40 LSB for the sign-magnitude ladder's DNL.
+   *Attempts.*
+
+   1. Complementary offset-binary steering into A1's ld and lo: the
+      DNL row and the top carries held without mismatch, but the offset
+      at code 0 was 43, 31 and 78 uV at tt, slow and fast, and the
+      startup bench at fast settled outside its window. A1's load stacks
+      carried the DAC's half-scale current and A2's did not, and the
+      stacks sit near the edge of saturation.
+   2. As 1, with a standing half-scale pair from a copy of the
+      reference into A2's ld and lo: offset at code 0 of 3.4, 1.9 and
+      4.9 uV, startup met, noise 7.56 uVrms, CMRR met, but the trimmed
+      offset missed as in the symptom.
+   3. As 2, with ladder units of four times the area to shrink the
+      carry's spread: the top carries moved to 1.18 to 2.06 LSB without
+      mismatch, because the gate current no longer balances the units.
+
+   4. The sign-magnitude DAC as it was, with its active line steered to
+      A1's ld for positive codes and to A1's lo for negative codes. lo
+      sits still under common mode, because the replica holds the
+      output-side cascode's gate.
+
+   *Fix.* Attempt 4, committed. The largest carry stays at +-64, where a
+   trim rarely lands. Trim range 8.93 and 9.00 mV at tt for +127 and
+   -127, offset at code 0 of 1.1 uV, trimmed offset 38.0 uV on the worst
+   of 30 samples, and CMRR 82.4 dB at fast on the worst of 30 (scratch
+   runs of the trim_range, trim and cmrr benches).
 
 Decoder and trim procedure
 --------------------------

@@ -5,15 +5,19 @@
 module trim_decoder (
     input  logic [7:0] trim,
     input  logic       pd,
-    output logic [7:0] code
+    output logic       sign,
+    output logic [6:0] mag
 );
 
-    logic [7:0] offset;
+    logic [7:0] negated;
+    logic [6:0] saturated;
 
-    // Convert to offset binary, saturating -128 to -127
-    assign offset = (trim == 8'h80) ? 8'h01 : {~trim[7], trim[6:0]};
+    // Take the magnitude, saturating -128 to 127
+    assign negated   = ~trim + 8'd1;
+    assign saturated = trim[7] ? (negated[7] ? 7'h7f : negated[6:0]) : trim[6:0];
 
     // Gate after saturation so that pd clears unknown trim pins
-    assign code = offset & {8{~pd}};
+    assign sign = trim[7] & ~pd;
+    assign mag  = saturated & {7{~pd}};
 
 endmodule

@@ -6,34 +6,42 @@ module trim_decoder_tb;
 
     logic [7:0] trim;
     logic       pd;
-    logic [7:0] code;
+    logic       sign;
+    logic [6:0] mag;
+    logic [7:0] outputs;
 
     integer failures = 0;
     integer unknown_outputs = 0;
-    integer trim_value;
+    integer code;
     integer bit_index;
     logic [7:0] pattern;
 
-    trim_decoder dut (.trim(trim), .pd(pd), .code(code));
+    trim_decoder dut (.trim(trim), .pd(pd), .sign(sign), .mag(mag));
 
-    // Compare one trim value against offset-binary arithmetic
-    // Icarus 13 reports $isunknown of a concatenation as unknown, so only the declared vector is tested.
+    // Icarus 13 reports $isunknown of a concatenation as unknown, so test a plain vector
+    assign outputs = {sign, mag};
+
+    // Compare one code against sign and magnitude arithmetic
     task automatic check_code(input integer value, input logic power_down);
-        integer expected;
+        integer expected_sign;
+        integer expected_mag;
 
         trim = value[7:0];
         pd   = power_down;
         #10;
 
-        expected = value < -127 ? 1 : value + 128;
+        expected_sign = (value < 0 && !power_down) ? 1 : 0;
+        expected_mag  = value < 0 ? -value : value;
+        if (expected_mag > 127)
+            expected_mag = 127;
         if (power_down)
-            expected = 0;
+            expected_mag = 0;
 
-        if ($isunknown(code) || code !== expected[7:0]) begin
+        if ($isunknown(outputs) || sign !== expected_sign[0] || mag !== expected_mag[6:0]) begin
             failures = failures + 1;
             if (failures <= 10)
-                $display("mismatch: trim %0d pd %0b gives code %0d, expected %0d",
-                         value, power_down, code, expected);
+                $display("mismatch: code %0d pd %0b gives sign %b mag %0d, expected sign %0d mag %0d",
+                         value, power_down, sign, mag, expected_sign, expected_mag);
         end
     endtask
 
@@ -43,18 +51,18 @@ module trim_decoder_tb;
         pd   = 1'b1;
         #10;
 
-        if ($isunknown(code) || code !== 8'd0) begin
+        if ($isunknown(outputs) || outputs !== 8'd0) begin
             unknown_outputs = unknown_outputs + 1;
-            $display("power-down with trim %b gives code %b", value, code);
+            $display("power-down with trim %b gives sign %b mag %b", value, sign, mag);
         end
     endtask
 
     initial begin
         // Sweep every code in both power states
         $display("sweeping 256 codes with pd low and high");
-        for (trim_value = -128; trim_value < 128; trim_value = trim_value + 1) begin
-            check_code(trim_value, 1'b0);
-            check_code(trim_value, 1'b1);
+        for (code = -128; code < 128; code = code + 1) begin
+            check_code(code, 1'b0);
+            check_code(code, 1'b1);
         end
         $display("code sweep done with %0d mismatches", failures);
 

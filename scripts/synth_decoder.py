@@ -14,8 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "trim_decoder.sv"
 TOP = "trim_decoder"
-PORTS = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "pd",
-         "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0"]
+PORTS = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
+         "pd", "sign", "mag6", "mag5", "mag4", "mag3", "mag2", "mag1", "mag0"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 

@@ -1,11 +1,11 @@
 * Nukiva input stage
-.subckt input_stage vdd vss inp inn o1 o2 vbp vbpc trim_ld trim_lo bal_ld bal_lo
+.subckt input_stage vdd vss inp inn o1 o2 vbp vbpc trim_up trim_down
 
 * Input amplifiers
-* The trim DAC steers its current between A1's two load nodes. A2's load
-* nodes take the DAC's standing balance pair, which carries no code.
-xa1 vdd vss inp fb1 o1 vbp vbpc trim_ld trim_lo ota
-xa2 vdd vss inn fb2 o2 vbp vbpc bal_ld bal_lo ota
+* The trim DAC reaches A1 alone: positive codes at its diode-side load node
+* ld, negative codes at its output-side node lo. A2's load nodes stay inside.
+xa1 vdd vss inp fb1 o1 vbp vbpc trim_up trim_down ota
+xa2 vdd vss inn fb2 o2 vbp vbpc ld2 lo2 ota
 
 * Gain network
 xnetwork vss o1 fb1 fb2 o2 input_network

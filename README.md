@@ -2,7 +2,7 @@
 
 Nukiva is an instrumentation-amplifier hard macro on IHP SG13G2 for the pressure bridge of a wearable blood-pressure patch. It amplifies the ±3 mV output of a 5 kOhm resistive bridge by 100 (40 dB) into a 2 pF sampling load, from 1.08 V to 1.32 V and 0 C to 70 C, for under 16 uW. Its input offset is trimmed at production test by an 8-bit signed code.
 
-The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) share one gain resistor Rg for a gain of 50, and a difference stage (A3 with a matched rhigh quad) adds a gain of 2. All three amplifiers are the same two-stage Miller OTA with a self-cascoded PMOS input pair, an NMOS mirror load in weak inversion whose output-side cascode is biased from a replica, and an NMOS second stage. A constant-gm beta-multiplier bias with start-up feeds the three OTAs and an offset-binary M-2M current-steering trim DAC. The DAC steers its reference current between A1's two first-stage load nodes, so the total into A1 stays constant and the difference follows the code. It takes its reference from the same bias that sets the input pair's gm, so the trim step in volts is a ratio of device sizes over the pair's gm/ID and barely moves with the rhigh corner.
+The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) share one gain resistor Rg for a gain of 50, and a difference stage (A3 with a matched rhigh quad) adds a gain of 2. All three amplifiers are the same two-stage Miller OTA with a self-cascoded PMOS input pair, an NMOS mirror load in weak inversion whose output-side cascode is biased from a replica, and an NMOS second stage. A constant-gm beta-multiplier bias with start-up feeds the three OTAs and a sign-magnitude M-2M current-steering trim DAC, which injects into A1's first-stage load alone: positive codes at the mirror's diode side, negative codes at its output side. The DAC takes its reference from the same bias that sets the input pair's gm, so the trim step in volts is a ratio of device sizes over the pair's gm/ID and barely moves with the rhigh corner.
 
 ```
  inp ──> A1(+)   A1(-) ── R1a ∥ Cf1 ── o1        o1 ── R2' ── A3(+) ── R3' ∥ C3' ── vref
@@ -12,7 +12,7 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
  inn ──> A2(+)   A2(-) ── R1b ∥ Cf2 ── o2
 
  bias (beta multiplier, start-up, pd) ── vbp, vbpc ──> A1, A2, A3, trim DAC
- trim[7:0], pd ──> trim decoder ── code[7:0] = trim + 128 ──> trim DAC ──> A1 load nodes ld, lo
+ trim[7:0], pd ──> trim decoder ── sign, mag[6:0] ──> trim DAC ──> A1 load: ld (code > 0), lo (code < 0)
 ```
 
 ## Ports
