@@ -161,7 +161,7 @@ and the test or run that covers it. Runs are schematic runs of
        stays about 45 mV below the model's vdss at every corner, which
        leaves the open-loop gain at 83 dB or more. Not fixed: the chain
        needs about 50 mV more tail at fast than a 0.3 V input gives.
-     - project rows first_stage_margin (pending, -46 mV) and
+     - project rows first_stage_margin (pending, -49 mV) and
        input_open_loop; design failure "Load cascode short of saturation"
    * - F3
      - Positive codes reach A1's load and negative codes A2's, while the
@@ -181,6 +181,16 @@ and the test or run that covers it. Runs are schematic runs of
      - No DAC cascode. lo no longer moves: the output-side cascode's
        gate comes from a replica, not from the moving diode side.
      - cmrr row at codes +-127, every corner, 30 samples
+   * - X1
+     - At the crossings, the first landed design missed CMRR at ff 1.08 V
+       70 C (77.3 dB), sf 1.08 V 70 C (78.1 dB) and ff with rhigh and MIM
+       at wcs (73.8 dB), and the open-loop gain there (72.3 dB), all
+       without mismatch.
+     - serious
+     - The same first-stage rework as F1. Every row now holds at every
+       crossing except the first-stage margin.
+     - make crossings (doc/crossings.rst); pending
+       (crossing_first_stage_margin)
    * - F4
      - The cmrr deck set its own 10 GOhm node shunt, twenty times the
        tail resistance that sets CMRR's trim term.

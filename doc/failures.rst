@@ -99,9 +99,10 @@ CMRR lost at the fast corner
 
 Load cascode short of saturation (open)
    *Symptom.* The margin bench reads the output-side load cascode xm4c
-   of A1 and A2 at -46 mV at tt, -45 mV at slow and -43 mV at fast, vds
+   of A1 and A2 at -49 mV at tt, -48 mV at slow and -46 mV at fast, vds
    against the model's vdss, while every other first-stage device clears
-   its vdss by 16 mV or more.
+   its vdss by 16 mV or more (sign-off run on commit b58e2e9). At the
+   crossings it reads -39 to -60 mV.
    *Cause.* At fast the tail sits only 0.294 V above the 0.3 V input, and
    the chain below it needs the pair (0.13 V with its cascode 28 times as
    wide), the pair cascode with the 45 mV that CMRR needs (0.16 V), the
@@ -131,7 +132,7 @@ Load cascode short of saturation (open)
       rhigh, to lower lo at slow: lo moves 140 mV between slow and fast,
       which fixes slow and breaks fast.
 
-   The row stays on the pending list with -46 mV. It needs about 50 mV
+   The row stays on the pending list with -49 mV. It needs about 50 mV
    more tail at fast, which the 0.3 V input common mode and a PMOS pair
    whose |Vgs| is 0.29 V at ff and 70 C do not give.
 
@@ -165,6 +166,13 @@ Operating point lost at the nulled point
    0.5 dB. Values below 100 dB differ by up to 0.74 dB at tt and 1.25 dB
    at slow, and values above 100 dB by up to 14 dB, because there the
    shunts' own common-mode paths are a large part of what is measured.
+   In the sign-off run on commit b58e2e9 one slow sample (27) still
+   reached its operating point at code -127 only by ngspice's transient
+   fallback, which the sign-off notes. Its figure there, 111.9 dB, is not
+   the sample's worst (99.3 dB at +127). A deck that loads every net's
+   value from the nulling sweep as a nodeset reached every point by
+   Newton on the earlier design, but its 211-net list must be rewritten
+   after every change of nets, so it is not used.
 
 Transients stopped in the supply ramp
    *Symptom.* The gain and startup benches at slow (with a 10 GOhm node
