@@ -29,7 +29,7 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
 
 ## Results
 
-The figures below are schematic figures (every analog block as transistors, estimated wire loads, kit standard cells for the decoder). They come from `signoff run signoff/nukiva.toml` on commit b58e2e9, run on 2026-12-25 in a working tree on 8 cores, whose verdict was SIGNOFF OPEN: everything that failed is on the pending list. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. No layout is drawn yet, so no figure comes from an extracted netlist, and no figure comes from a model.
+The figures below are schematic figures (every analog block as transistors, estimated wire loads, kit standard cells for the decoder). They come from `signoff run signoff/nukiva.toml` on commit b58e2e9, run on 2026-12-25 in a working tree on 8 cores, whose verdict was SIGNOFF OPEN: everything that failed is on the pending list. `.ci/run` on a clean clone of the next commit, d886996, which changed only documents, gave the same figures and the same verdict in 11.5 minutes with an empty HOME. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. No layout is drawn yet, so no figure comes from an extracted netlist, and no figure comes from a model.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ Run the tests:
 make test
 ```
 
-Run the sign-off of the macro at every corner, with its mismatch samples (16 minutes on 8 cores in the run named under Results, with the crossings running beside it):
+Run the sign-off of the macro at every corner, with its mismatch samples (11.5 minutes on 8 cores in the CI run named under Results):
 
 ```
 make signoff
