@@ -139,11 +139,11 @@ Load cascode short of saturation (open)
 Threshold that moves with finger width
    *Symptom.* With a 10 um wide replica stack and cascode beside 20 um
    wide load devices at the same current density, lo sat 19 mV above ld
-   at tt.
+   at tt (operating point of a scratch copy of the margin bench).
    *Cause.* The kit's threshold voltage depends on the finger width.
    *Fix.* Every load device is drawn as 10 um fingers (ng = 2 or 4) and
    the replica as the same fingers at half the count. lo then sits within
-   2 mV of ld.
+   2 mV of ld in the same scratch run.
 
 Operating point lost at the nulled point
    *Symptom.* 7 of 30 slow mismatch samples of the cmrr bench stopped
@@ -233,7 +233,8 @@ Top carry short in the M-2M ladder (open)
    *Symptom.* The one-code step across +-63/+-64 is 0.44 LSB at tt, 0.53
    at slow and 0.37 at fast, and +-31/+-32 is 0.75, 0.81 and 0.67 LSB
    (trim_dac_block bench, extended in a scratch copy to print its
-   carries). The DNL row still holds (0.56 LSB at tt), but with mismatch
+   carries). The DNL row still holds (0.56 LSB at tt in the sign-off run
+   on commit b58e2e9), but with mismatch
    the top carry is the first step to approach zero.
    *Cause.* Not the line voltages (the active and dump lines sit within
    1.4 mV of each other across the carry) nor the reference's output
