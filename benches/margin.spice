@@ -44,7 +44,7 @@ foreach trim_code 0 127 -127
       echo "code $trim_code $amplifier $device vds $&vds vdss $&vdss margin $&sat_margin_mv mV"
       print sat_margin_mv
     end
-    foreach device xm4c xm3a xm4a
+    foreach device xm4c xm3 xm4
       let vds = abs(@n.xloops.{$amplifier}.{$device}.nsg13_lv_nmos[vds])
       let vdss = abs(@n.xloops.{$amplifier}.{$device}.nsg13_lv_nmos[vdss])
       let sat_margin_mv = 1000 * (vds - vdss)

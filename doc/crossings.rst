@@ -83,11 +83,11 @@ Results
 -------
 
 The figures are schematic figures, each the worst value of its run. They
-were made by ``python3 scripts/crossings.py -j 3`` on commit b58e2e9 in 14 minutes,
+were made by ``python3 scripts/crossings.py -j 4`` on commit 3afa462 with uncommitted changes to benches/margin.spice, signoff/nukiva.toml, spice/ota.spice in 7 minutes,
 which ran
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING --out build/crossings/CROSSING/BENCH``
 for every bench and crossing. A figure in bold misses the bound named in
-its column (10 of 130 figures).
+its column (1 of 130 figures).
 
 .. list-table::
    :header-rows: 1
@@ -109,143 +109,143 @@ its column (10 of 130 figures).
    * - ss_hot
      - 208.8
      - 0.6865
-     - 85.27
-     - **-54.2, missed**
-     - 112.7
-     - 97.23
-     - 78.31
-     - 10
-     - 10.1
-     - 99.18
-     - 14.86
-     - 597.6
-     - 39.97
+     - 88.31
+     - 16.46
+     - 113.3
+     - 100.8
+     - 82.97
+     - 9.879
+     - 10.12
+     - 103.1
+     - 14.6
+     - 598.4
+     - 39.98
    * - ff_cold
      - 213.8
      - 0.4796
-     - 87.79
-     - **-43.2, missed**
-     - 111.3
-     - 82.35
-     - 63.14
-     - 8.524
-     - 8.599
-     - 112.5
-     - 28.11
-     - 598.2
-     - 39.97
+     - 91.68
+     - 9.221
+     - 112.3
+     - 85.5
+     - 67.74
+     - 8.444
+     - 8.615
+     - 107.2
+     - 27.6
+     - 598.9
+     - 39.98
    * - ff_low_hot
      - 258.4
      - 0.6932
-     - 83
-     - **-47.5, missed**
-     - 110.2
-     - 74.17
-     - 55.33
-     - 11.01
-     - 11.16
-     - 90.32
-     - 31.24
-     - 596.7
-     - 39.95
+     - 84.34
+     - 3.188
+     - 111.2
+     - 76.36
+     - 59.43
+     - 10.83
+     - 11.18
+     - 88.63
+     - 30.5
+     - 597.2
+     - 39.96
    * - ff_low_cold
      - 201
      - 0.5446
-     - 87.35
-     - **-44.24, missed**
-     - 110.6
-     - 80.03
-     - 61.44
-     - 8.383
-     - 8.456
-     - 114.2
-     - 26.79
-     - 598.1
-     - 39.97
+     - 91.29
+     - 7.315
+     - 111.6
+     - 83.21
+     - 65.97
+     - 8.303
+     - 8.472
+     - 116.9
+     - 26.29
+     - 598.8
+     - 39.98
    * - sf_typical
      - 177
      - 0.5856
-     - 87.09
-     - **-47.26, missed**
-     - 112.4
-     - 92
-     - 72.95
-     - 8.93
-     - 9.007
-     - 109.9
-     - 19.45
-     - 598
-     - 39.97
+     - 90.7
+     - 15.51
+     - 113.2
+     - 95.52
+     - 77.65
+     - 8.838
+     - 9.027
+     - 108.8
+     - 19.12
+     - 598.7
+     - 39.98
    * - fs_typical
      - 227.6
      - 0.545
-     - 86.81
-     - **-50.1, missed**
-     - 112.3
-     - 92.27
-     - 73.02
-     - 8.93
-     - 9.01
-     - 111.5
-     - 19.41
-     - 598
-     - 39.97
+     - 90.75
+     - 6.201
+     - 113.1
+     - 95.74
+     - 77.73
+     - 8.837
+     - 9.028
+     - 117.8
+     - 19.08
+     - 598.8
+     - 39.98
    * - sf_low_hot
      - 205
      - 0.7261
-     - 84.43
-     - **-50.21, missed**
-     - 111.9
-     - 86.87
-     - 67.95
-     - 10.41
-     - 10.51
-     - 91.95
-     - 20.9
-     - 597.2
-     - 39.96
+     - 86.68
+     - 20.54
+     - 112.8
+     - 89.91
+     - 72.38
+     - 10.29
+     - 10.54
+     - 90.6
+     - 20.51
+     - 597.9
+     - 39.97
    * - fs_low_hot
      - 254.4
      - 0.6823
-     - 83.77
-     - **-53.88, missed**
-     - 111.7
-     - 86.91
-     - 67.85
-     - 10.4
-     - 10.53
-     - 100.2
-     - 20.77
-     - 597.1
-     - 39.96
+     - 85.64
+     - 2.481
+     - 112.5
+     - 89.84
+     - 72.27
+     - 10.23
+     - 10.55
+     - 105.7
+     - 20.32
+     - 597.7
+     - 39.97
    * - ss_rc_best
      - 180.2
      - 0.5613
-     - 88.71
-     - **-39.41, missed**
-     - 110.1
-     - 78.49
-     - 61.16
-     - 8.382
-     - 8.449
-     - 101.1
-     - 25.1
-     - 598.4
+     - 92.09
+     - 24.08
+     - 111
+     - 81.77
+     - 65.57
+     - 8.3
+     - 8.468
+     - 103.4
+     - 24.63
+     - 598.9
      - 39.98
    * - ff_rc_worst
      - 235
      - 0.594
-     - 79.87
-     - **-59.7, missed**
-     - 114.3
-     - 101.1
-     - 80.77
-     - 10.01
-     - 10.19
-     - 97.18
-     - 16.32
-     - 595.5
-     - 39.93
+     - 81.25
+     - **-11.46, missed**
+     - 114.8
+     - 104.3
+     - 85.38
+     - 9.752
+     - 10.21
+     - 95.67
+     - 15.9
+     - 596.2
+     - 39.94
 
 To run the crossings again after a change to the blocks, use
 ``make crossings`` (``JOBS=N`` sets the number of simulations at once).

@@ -157,12 +157,14 @@ and the test or run that covers it. Runs are schematic runs of
      - serious
      - Output-side cascode biased from a half-current replica of the
        diode side, M6 at 2 uA sized so that fo sits near 0.28 V at every
-       corner and the pair cascodes keep 45 mV at fast. The load cascode
-       stays about 45 mV below the model's vdss at every corner, which
-       leaves the open-loop gain at 83 dB or more. Not fixed: the chain
-       needs about 50 mV more tail at fast than a 0.3 V input gives.
-     - project rows first_stage_margin (pending, -49 mV) and
-       input_open_loop; design failure "Load cascode short of saturation"
+       corner and the pair cascodes keep 45 mV at fast. Each load side is
+       one wide device (W/L 1) in place of a stack of four, and the
+       replica sets lo 14 mV below ld, so the load and its cascode share
+       the room under fo. Every listed device clears its vdss by 5.8 mV
+       or more at every corner. The crossing ff_rc_worst still misses.
+     - project rows first_stage_margin and input_open_loop; pending
+       (crossing_first_stage_margin); design failure "Load cascode short
+       of saturation"
    * - F3
      - Positive codes reach A1's load and negative codes A2's, while the
        DAC must inject into one input OTA.
@@ -187,8 +189,9 @@ and the test or run that covers it. Runs are schematic runs of
        at wcs (73.8 dB), and the open-loop gain there (72.3 dB), all
        without mismatch.
      - serious
-     - The same first-stage rework as F1. Every row now holds at every
-       crossing except the first-stage margin.
+     - The same first-stage rework as F1 and F2. Every row now holds at
+       every crossing except the first-stage margin at ff_rc_worst
+       (-11.5 mV).
      - make crossings (doc/crossings.rst); pending
        (crossing_first_stage_margin)
    * - F4

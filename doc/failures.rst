@@ -97,7 +97,7 @@ CMRR lost at the fast corner
    closely at fast: 74 dB nominal with 8 to 15 mV, 87 dB with 45 to
    52 mV. The price is the output-side load cascode, in the next note.
 
-Load cascode short of saturation (open)
+Load cascode short of saturation
    *Symptom.* The margin bench reads the output-side load cascode xm4c
    of A1 and A2 at -49 mV at tt, -48 mV at slow and -46 mV at fast, vds
    against the model's vdss, while every other first-stage device clears
@@ -132,9 +132,20 @@ Load cascode short of saturation (open)
       rhigh, to lower lo at slow: lo moves 140 mV between slow and fast,
       which fixes slow and breaks fast.
 
-   The row stays on the pending list with -49 mV. It needs about 50 mV
-   more tail at fast, which the 0.3 V input common mode and a PMOS pair
-   whose |Vgs| is 0.29 V at ff and 70 C do not give.
+   5. Each load side as one device in place of a stack of four, and
+      wider, with lo set a little below ld. In the stack the top device
+      only saturates about 2.5 kT/q above the node below it, which the
+      chain cannot spare. Two 30 um by 30 um devices (W/L 1, 900 um2)
+      bring ld down, and a replica cascode three fingers wide at half
+      the current puts lo 14 mV below ld. Every listed device then clears
+      its vdss at every corner, 5.8 mV at least (xm4 at fast, code +127).
+
+   *Fix.* Attempt 5 (commit after 3afa462). The sign-off run on that
+   working tree met every row; noise rose from 7.26 to 7.46 uVrms and the
+   untrimmed sigma from 284 to 333 uV. At the crossings the row is met
+   everywhere but ff_rc_worst, where the bias current falls and fo with
+   it, and xm4 reads -11.5 mV (Corner crossings). That crossing stays on
+   the pending list.
 
 Threshold that moves with finger width
    *Symptom.* With a 10 um wide replica stack and cascode beside 20 um

@@ -22,29 +22,21 @@ xm2 m2d inn tail tail sg13_lv_pmos w=70u l=10u ng=7  $ matched to xm1
 xm2c ld inn m2d tail sg13_lv_pmos w=200u l=1u ng=20  $ matched to xm1c
 
 * Mirror load in weak inversion
-* The diode side has no cascode, so ld sits one stack Vgs above ground, and the
-* output side's cascode takes its gate from a replica of the diode side, so lo
-* sits at the ld voltage. The trim DAC injects at ld and lo.
-xm3a ld ld n3a vss sg13_lv_nmos w=20u l=10u ng=4     $ four in series: 800 um2 for flicker, W/L 0.5 for gm/ID near 25
-xm3b n3a ld n3b vss sg13_lv_nmos w=20u l=10u ng=4
-xm3e n3b ld n3e vss sg13_lv_nmos w=20u l=10u ng=4
-xm3d n3e ld vss vss sg13_lv_nmos w=20u l=10u ng=4
-xm4a lo ld n4a vss sg13_lv_nmos w=20u l=10u ng=4     $ matched to the xm3 stack
-xm4b n4a ld n4b vss sg13_lv_nmos w=20u l=10u ng=4
-xm4e n4b ld n4e vss sg13_lv_nmos w=20u l=10u ng=4
-xm4d n4e ld vss vss sg13_lv_nmos w=20u l=10u ng=4
-xm4c fo vcn lo vss sg13_lv_nmos w=40u l=5u ng=4      $ wide for a low vdsat, 10 um fingers like the replica
+* The diode side has no cascode, so ld sits one load Vgs above ground. The
+* output side's cascode takes its gate from a half-current replica, so lo sits
+* about 14 mV below ld, which shares the small room under fo at fast between
+* the load and its cascode. The trim DAC injects at ld and lo.
+xm3 ld ld vss vss sg13_lv_nmos w=30u l=30u ng=6      $ 900 um2 for flicker, W/L 1 keeps ld above vdss at fast and lo low at slow
+xm4 lo ld vss vss sg13_lv_nmos w=30u l=30u ng=6      $ matched to xm3
+xm4c fo vcn lo vss sg13_lv_nmos w=40u l=5u ng=4      $ wide for a low vdsat
 
 * Cascode gate from a half-current replica
-* Every replica finger matches a load finger in width and current, because the
-* kit's threshold moves with finger width: 20 um single fingers against 10 um
-* ones put lo 20 mV above ld.
+* Every replica finger matches a load finger in width, because the kit's
+* threshold moves with finger width: 20 um single fingers against 10 um ones
+* put lo 20 mV above ld.
 xr0 vcn vbp vdd vdd sg13_lv_pmos w=2u l=5u           $ one bias unit, half the current of a load side
-xrc vcn vcn rs vss sg13_lv_nmos w=20u l=5u ng=2      $ half of xm4c
-xrs0 rs rs rn0 vss sg13_lv_nmos w=10u l=10u ng=2     $ half of the load stack
-xrs1 rn0 rs rn1 vss sg13_lv_nmos w=10u l=10u ng=2
-xrs2 rn1 rs rn2 vss sg13_lv_nmos w=10u l=10u ng=2
-xrs3 rn2 rs vss vss sg13_lv_nmos w=10u l=10u ng=2
+xrc vcn vcn rs vss sg13_lv_nmos w=30u l=5u ng=3      $ three xm4c fingers at half the current: Vgs lower by n kT/q ln 1.5, so lo sits 14 mV below ld
+xrs rs rs vss vss sg13_lv_nmos w=15u l=30u ng=3      $ half of a load device
 
 * Second stage, 2.0 uA
 xm6 out fo vss vss sg13_lv_nmos w=6u l=7.5u  $ fo near 0.28 V at every corner, so the pair cascodes keep 45 mV at fast
