@@ -2,11 +2,12 @@
 import argparse
 import math
 import sys
+import traceback
 from pathlib import Path
 
 import klayout.db as db
 
-# Drawing layers (layer, datatype) as read by the kit's deck
+# Front-end layers, as the kit's deck reads them
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -18,7 +19,7 @@ DIGISUB = (60, 0)
 LATCHUP_DISTANCE = 20.0
 CIRCLE_POINTS = 256
 
-# Wide-metal rules: name, layer name, layer, width above, parallel run above, space
+# Wide-metal rules: name, layer, GDS layer, width above, parallel run above, space
 SPACING_RULES = [
     ("M1.e", "Metal1", (8, 0), 0.3, 1.0, 0.22),
     ("M1.f", "Metal1", (8, 0), 10.0, 10.0, 0.6),
@@ -40,6 +41,10 @@ class InputError(Exception):
     pass
 
 
+def count(number, noun):
+    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+
+
 def report(message):
     print(f"rules: {message}", flush=True)
 
@@ -49,7 +54,7 @@ def load(path, cell_name=None):
     if not path.is_file():
         raise InputError(f"{path}: no such file")
 
-    # Check the GDS header first, because KLayout would also accept other formats
+    # Check the GDS header first, because KLayout would also read other formats
     with path.open("rb") as stream:
         if stream.read(4) != GDS_HEADER:
             raise InputError(f"{path}: not a GDS file")
@@ -57,7 +62,7 @@ def load(path, cell_name=None):
     layout = db.Layout()
     try:
         layout.read(str(path))
-    except RuntimeError as error:
+    except Exception as error:
         raise InputError(f"{path}: unreadable ({error})") from error
 
     if cell_name is not None:
@@ -112,11 +117,11 @@ def latchup_layers(layout, cell):
     pwell_block = flat_region(layout, cell, PWELL_BLOCK)
     digisub = flat_region(layout, cell, DIGISUB)
 
-    # PWell is everywhere outside NWell, PWell block and the rim of DigiSub
+    # Derive PWell
     digisub_rim = digisub - digisub.sized(-1)
     outside_pwell = nwell + pwell_block + digisub_rim
 
-    # N+ and p+ Activ and the ties
+    # Split Activ into N+ and ties
     nactiv = activ - (psd + nsd_block)
     pactiv = activ & psd
     nplus = (nactiv - outside_pwell).merged()
@@ -124,14 +129,10 @@ def latchup_layers(layout, cell):
     return activ, psd, nplus, ties
 
 
+# The layers follow nact_fet and ptap of the kit's deck. The deck passes a whole
+# N+ shape once any part of it meets the grown ties, whereas every part beyond
+# 20 um is reported here, and the ties grow by a circle instead of 0.5 um octagon steps.
 def check_latchup(layout, cell):
-    """Return the N+ pieces outside NWell that lie beyond 20 um of every tie.
-
-    The layers follow the kit's deck (nact_fet and ptap). The deck keeps a whole
-    N+ shape once any part of it meets the grown ties, while here each part
-    beyond the distance is reported, and the ties grow by a true circle instead
-    of 0.5 um octagon steps.
-    """
     dbu = layout.dbu
     activ, psd, nplus, ties = latchup_layers(layout, cell)
     if nplus.is_empty():
@@ -140,14 +141,17 @@ def check_latchup(layout, cell):
         raise InputError("N+ Activ outside NWell is drawn but pSD (14/0) is not, "
                          "so no tie can be found and LU.b cannot be judged")
 
-    reach = ties.minkowski_sum(circle(um(LATCHUP_DISTANCE, dbu))) if not ties.is_empty() else db.Region()
+    # Grow the ties and keep the N+ left over
+    reach = db.Region()
+    if not ties.is_empty():
+        reach = ties.minkowski_sum(circle(um(LATCHUP_DISTANCE, dbu)))
     far = (nplus - reach).merged()
     violations = []
     for polygon in far.each():
         box = polygon.bbox()
         violations.append(("LU.b", "Activ",
                            f"N+ beyond {LATCHUP_DISTANCE:g} um of a tie, {box_text(box, dbu)}"))
-    return violations, f"{nplus.count()} N+ shapes, {ties.count()} ties"
+    return violations, f"{count(nplus.count(), 'N+ shape')}, {count(ties.count(), 'tie')}"
 
 
 def wide_part(region, width, dbu):
@@ -168,16 +172,18 @@ def check_spacing(layout, cell):
         if layer_name not in drawn:
             drawn.append(layer_name)
 
-        # TopMetal2 inside an inductor is exempt, as in the kit's deck
+        # Exempt TopMetal2 inside an inductor, as the kit's deck does
         candidates = metal - ind if name == "TM2.bR" else metal
         wide = wide_part(candidates, width, dbu)
         if wide.is_empty():
             continue
 
-        # Parallel run must be more than the limit, so the projection starts one grid step above it
+        # Measure with shielding off, because a wide line's own edge lies on its
+        # metal edge and would hide the space between two wide lines. The run
+        # must exceed the limit, so the projection starts one grid step above it.
         pairs = metal.separation_check(
             wide, um(space, dbu), False, db.Region.Projection, None,
-            um(run, dbu) + 1, None)
+            um(run, dbu) + 1, None, False)
         seen = set()
         for pair in pairs.each():
             box = pair.bbox()
@@ -210,23 +216,29 @@ def main(argv=None):
             raise InputError(f"{cell.name} contains neither Activ nor metal, so nothing can be checked")
 
         latchup, latchup_note = check_latchup(layout, cell)
-        report(f"LU.b done ({latchup_note}), {len(latchup)} violations")
+        report(f"LU.b done ({latchup_note}), {count(len(latchup), 'violation')}")
         spacing, spacing_note = check_spacing(layout, cell)
-        report(f"wide-metal spacing done ({spacing_note}), {len(spacing)} violations")
+        report(f"wide-metal spacing done ({spacing_note}), {count(len(spacing), 'violation')}")
     except InputError as error:
         print(f"rules: error: {error}", file=sys.stderr, flush=True)
         return 2
 
-    # Violations and summary
+    # Treat a crash as a check that did not run, never as a violation count
+    except Exception:
+        traceback.print_exc()
+        print("rules: error: the check stopped before it finished", file=sys.stderr, flush=True)
+        return 2
+
+    # Print violations and summary
     violations = latchup + spacing
     for rule, layer_name, text in violations:
         print(f"{rule} {layer_name}: {text}")
-    counts = {}
+    per_rule = {}
     for rule, _, _ in violations:
-        counts[rule] = counts.get(rule, 0) + 1
+        per_rule[rule] = per_rule.get(rule, 0) + 1
     if violations:
-        detail = ", ".join(f"{rule} {count}" for rule, count in counts.items())
-        print(f"rules: {cell.name} FAILED with {len(violations)} violations ({detail})")
+        detail = ", ".join(f"{rule} {number}" for rule, number in per_rule.items())
+        print(f"rules: {cell.name} FAILED with {count(len(violations), 'violation')} ({detail})")
         return 1
     print(f"rules: {cell.name} clean in LU.b and wide-metal spacing")
     return 0
