@@ -47,19 +47,24 @@ xb1 trim1 c1 vddio vss sg13g2_buf_1
 xb0 trim0 c0 vddio vss sg13g2_buf_1
 .ends pin_drivers
 
-* Macro with its three feedback loops broken for loop-gain runs
-* This is the macro's own hierarchy with a test source and a test current at
-* each amplifier output. A1's inverting input is a port of its own (a1_inn),
-* which a bench ties to fb1 or drives through a break.
-.subckt broken_loops vdd vss inp inn vref out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fb1 a1_inn
+* Macro around its input stage
+* A3's output comes out apart from the quad's out node (outa), so that a
+* bench can break the difference stage's loop between them.
+.subckt macro_rest vdd vss vref outa out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vbpc trim_up trim_down o1 o2
 xbias vdd vss pd vbp vbpc bias
 xdecoder trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd sign mag6 mag5 mag4 mag3 mag2 mag1 mag0 vdd vss trim_decoder
 xdac vdd vss vbp pd sign mag6 mag5 mag4 mag3 mag2 mag1 mag0 trim_up trim_down trim_dac
-xa1 vdd vss inp a1_inn o1a vbp vbpc trim_up trim_down ota
-xa2 vdd vss inn fb2 o2a vbp vbpc ld2 lo2 ota
-xnetwork vss o1 fb1 fb2 o2 input_network
 xa3 vdd vss pos neg outa vbp vss ld3 lo3 ota
 xquad vss o1 o2 vref pos neg out difference_network
+.ends macro_rest
+
+* Macro with its three feedback loops broken for loop-gain runs
+* A test source and a test current sit at each amplifier output, at the
+* drawn input stage's own ports. A1's inverting input is a port of its own
+* (a1_inn), which a bench ties to fb1 or drives through a break.
+.subckt broken_loops vdd vss inp inn vref out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fb1 a1_inn
+xrest vdd vss vref outa out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vbpc trim_up trim_down o1 o2 macro_rest
+xinput vdd vss inp inn a1_inn fb2 fb1 fb2 o1a o2a o1 o2 vbp vbpc trim_up trim_down input_stage
 vtest1 o1a o1 dc 0 ac 0
 vtest2 o2a o2 dc 0 ac 0
 vtest3 outa out dc 0 ac 0
@@ -67,3 +72,14 @@ itest1 vss o1 dc 0 ac 0
 itest2 vss o2 dc 0 ac 0
 itest3 vss out dc 0 ac 0
 .ends broken_loops
+
+* Macro with A1 and A2 as ota instances
+* The drawn input stage is simulated from its extracted netlist, whose
+* devices cannot be probed by name, so the margin bench builds the stage
+* from the ota cell and the gain network.
+.subckt ota_loops vdd vss inp inn vref out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
+xrest vdd vss vref out out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vbpc trim_up trim_down o1 o2 macro_rest
+xa1 vdd vss inp fb1 o1 vbp vbpc trim_up trim_down ota
+xa2 vdd vss inn fb2 o2 vbp vbpc ld2 lo2 ota
+xnetwork vss o1 fb1 fb2 o2 input_network
+.ends ota_loops

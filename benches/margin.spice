@@ -15,11 +15,9 @@ vsig inp bp dc 0
 rinn bn inn 1m
 
 * Macro built from the ota cell, loops closed
-* The broken-loop fixture with its test sources at zero keeps A1 and A2 as ota
-* instances, whose devices can be probed by name.
 vpd pdin 0 0
 xdrivers vddio 0 pdin pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pin_drivers
-xloops vdd 0 inp inn vref out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 fb1 fb1 broken_loops
+xloops vdd 0 inp inn vref out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ota_loops
 cload out 0 2p
 
 .option method=gear reltol=1e-4
@@ -37,14 +35,14 @@ foreach trim_code 0 127 -127
   op
   echo "code $trim_code nulled at $null V"
   foreach amplifier xa1 xa2
-    foreach device xt1 xt2 xt3 xt4 xtc xm1c xm2c
+    foreach device xt1 xt2 xt3 xt4 xtc xm1ca xm1cb xm2ca xm2cb
       let vds = abs(@n.xloops.{$amplifier}.{$device}.nsg13_lv_pmos[vds])
       let vdss = abs(@n.xloops.{$amplifier}.{$device}.nsg13_lv_pmos[vdss])
       let sat_margin_mv = 1000 * (vds - vdss)
       echo "code $trim_code $amplifier $device vds $&vds vdss $&vdss margin $&sat_margin_mv mV"
       print sat_margin_mv
     end
-    foreach device xm4c xm3 xm4
+    foreach device xm4c xm3a xm3b xm4a xm4b
       let vds = abs(@n.xloops.{$amplifier}.{$device}.nsg13_lv_nmos[vds])
       let vdss = abs(@n.xloops.{$amplifier}.{$device}.nsg13_lv_nmos[vdss])
       let sat_margin_mv = 1000 * (vds - vdss)

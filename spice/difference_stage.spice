@@ -6,6 +6,13 @@
 * because the 0.4 V input common mode leaves no room for it at the slow corner.
 xa3 vdd vss pos neg out vbp vss ld3 lo3 ota
 
+* A3's estimated wire loads
+* The ota cell carries none, because A1 and A2 are drawn. A3's tail and fo
+* nets are inside the cell and get none (25 fF beside the 1.45 pF Miller
+* capacitor).
+cw_a3_ld ld3 vss 15f                          $ 150 um of Metal2 along the load at 0.1 fF/um
+cw_a3_lo lo3 vss 15f                          $ 150 um of Metal2 along the load at 0.1 fF/um
+
 * Resistor quad
 xnetwork vss o1 o2 vref pos neg out difference_network
 .ends difference_stage

@@ -1,11 +1,14 @@
 * Nukiva input stage
-.subckt input_stage vdd vss inp inn o1 o2 vbp vbpc trim_up trim_down
+.subckt input_stage vdd vss inp inn a1_inn a2_inn fb1 fb2 a1_out a2_out o1 o2 vbp vbpc trim_up trim_down
 
 * Input amplifiers
 * The trim DAC reaches A1 alone: positive codes at its diode-side load node
 * ld, negative codes at its output-side node lo. A2's load nodes stay inside.
-xa1 vdd vss inp fb1 o1 vbp vbpc trim_up trim_down ota
-xa2 vdd vss inn fb2 o2 vbp vbpc ld2 lo2 ota
+* Each amplifier's inverting input and output are ports apart from the
+* network's fb and o nodes, so that the loop benches can break the loops at
+* the drawn cell. The macro joins them.
+xa1 vdd vss inp a1_inn a1_out vbp vbpc trim_up trim_down ota
+xa2 vdd vss inn a2_inn a2_out vbp vbpc ld2 lo2 ota
 
 * Gain network
 xnetwork vss o1 fb1 fb2 o2 input_network
@@ -124,10 +127,4 @@ xrg2 rgm fb2 vss rhigh w=2.1u l=60.5u
 * inputs' capacitance, at the cost of a differential pole near 80 kHz.
 xcf1 o1 fb1 cap_cmim w=25.8u l=25.8u          $ 1.0 pF
 xcf2 o2 fb2 cap_cmim w=25.8u l=25.8u          $ 1.0 pF
-
-* Estimated wire loads
-cw_fb1 fb1 vss 20f                            $ 200 um of Metal2 along R1a at 0.1 fF/um
-cw_fb2 fb2 vss 20f                            $ 200 um of Metal2 along R1b at 0.1 fF/um
-cw_o1 o1 vss 30f                              $ 300 um of Metal2 to the difference stage at 0.1 fF/um
-cw_o2 o2 vss 30f                              $ 300 um of Metal2 to the difference stage at 0.1 fF/um
 .ends input_network

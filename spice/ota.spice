@@ -16,18 +16,24 @@ xtc tail vbpc tc vdd sg13_lv_pmos w=8u l=1u   $ cascode: tail resistance above 0
 * about 0.12 V below the tail, so xm1 and xm2 stay saturated. Under common mode
 * the pair's drains then stay still, and the unequal pair currents of a large
 * trim code do not turn into a differential error.
-xm1 m1d inp tail tail sg13_lv_pmos w=70u l=10u ng=7  $ sizer: 700 um2 reached at L = 10 um, gm/ID 25, gm/gds 946
-xm1c fo inp m1d tail sg13_lv_pmos w=200u l=1u ng=20  $ W/L 30 times xm1 for a 0.12 V drain-source voltage below it
-xm2 m2d inn tail tail sg13_lv_pmos w=70u l=10u ng=7  $ matched to xm1
-xm2c ld inn m2d tail sg13_lv_pmos w=200u l=1u ng=20  $ matched to xm1c
+xm1a m1d inp tail tail sg13_lv_pmos w=35u l=10u ng=5  $ half of a 700 um2 device at L = 10 um (sizer: gm/ID 25, gm/gds 946), drawn in a cross-coupled quad
+xm1b m1d inp tail tail sg13_lv_pmos w=35u l=10u ng=5
+xm1ca fo inp m1d tail sg13_lv_pmos w=100u l=1u ng=10  $ W/L 28 times xm1 for a 0.12 V drain-source voltage below it
+xm1cb fo inp m1d tail sg13_lv_pmos w=100u l=1u ng=10
+xm2a m2d inn tail tail sg13_lv_pmos w=35u l=10u ng=5  $ matched to xm1a
+xm2b m2d inn tail tail sg13_lv_pmos w=35u l=10u ng=5
+xm2ca ld inn m2d tail sg13_lv_pmos w=100u l=1u ng=10  $ matched to xm1ca
+xm2cb ld inn m2d tail sg13_lv_pmos w=100u l=1u ng=10
 
 * Mirror load in weak inversion
 * The diode side has no cascode, so ld sits one load Vgs above ground. The
 * output side's cascode takes its gate from a half-current replica, so lo sits
 * about 14 mV below ld, which shares the small room under fo at fast between
 * the load and its cascode. The trim DAC injects at ld and lo.
-xm3 ld ld vss vss sg13_lv_nmos w=30u l=30u ng=6      $ 900 um2 for flicker, W/L 1 keeps ld above vdss at fast and lo low at slow
-xm4 lo ld vss vss sg13_lv_nmos w=30u l=30u ng=6      $ matched to xm3
+xm3a ld ld vss vss sg13_lv_nmos w=15u l=30u ng=3     $ half of 900 um2 for flicker, W/L 1 keeps ld above vdss at fast and lo low at slow
+xm3b ld ld vss vss sg13_lv_nmos w=15u l=30u ng=3
+xm4a lo ld vss vss sg13_lv_nmos w=15u l=30u ng=3     $ matched to xm3a
+xm4b lo ld vss vss sg13_lv_nmos w=15u l=30u ng=3
 xm4c fo vcn lo vss sg13_lv_nmos w=40u l=5u ng=4      $ wide for a low vdsat
 
 * Cascode gate from a half-current replica
@@ -52,11 +58,4 @@ xl8 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
 * Miller compensation
 xrz out nz vss rhigh w=1u l=240u              $ 330 kOhm, the left half-plane zero near the fast corner's crossovers
 xcc nz fo cap_cmim w=31u l=31u                $ 1.45 pF, for 12 kHz of closed-loop bandwidth at slow
-
-* Estimated wire loads
-cw_tail tail vss 15f                          $ 150 um of Metal2 across the pair at 0.1 fF/um
-cw_fo fo vss 10f                              $ 100 um of Metal2 at 0.1 fF/um
-cw_ld ld vss 15f                              $ 150 um of Metal2 along the load stack at 0.1 fF/um
-cw_lo lo vss 15f                              $ 150 um of Metal2 along the load stack at 0.1 fF/um
-cw_out out vss 10f                            $ 100 um of Metal3 at 0.1 fF/um
 .ends ota
