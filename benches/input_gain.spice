@@ -1,4 +1,5 @@
 Nukiva input stage gain
+.include ../spice/bias.spice
 .include ../spice/input_stage.spice
 .include ../spice/difference_stage.spice
 .include fixture.spice

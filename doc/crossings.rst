@@ -83,7 +83,7 @@ Results
 -------
 
 The figures are schematic figures, each the worst value of its run. They
-were made by ``python3 scripts/crossings.py -j 4`` on commit 3afa462 with uncommitted changes to benches/margin.spice, signoff/nukiva.toml, spice/ota.spice in 7 minutes,
+were made by ``python3 scripts/crossings.py -j 4`` on commit 6c2c8d7 with uncommitted changes to .ci/run, Makefile, layout/ota.py, signoff/input_stage.toml in 7 minutes,
 which ran
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING --out build/crossings/CROSSING/BENCH``
 for every bench and crossing. A figure in bold misses the bound named in
@@ -109,71 +109,71 @@ its column (1 of 130 figures).
    * - ss_hot
      - 208.8
      - 0.6865
-     - 88.31
+     - 88.3
      - 16.46
-     - 113.3
-     - 100.8
-     - 82.97
-     - 9.879
-     - 10.12
-     - 103.1
-     - 14.6
+     - 113.4
+     - 101.5
+     - 83.22
+     - 9.862
+     - 10.1
+     - 103.3
+     - 14.62
      - 598.4
      - 39.98
    * - ff_cold
      - 213.8
      - 0.4796
-     - 91.68
+     - 91.66
      - 9.221
      - 112.3
-     - 85.5
-     - 67.74
-     - 8.444
-     - 8.615
-     - 107.2
-     - 27.6
-     - 598.9
+     - 86.21
+     - 67.98
+     - 8.427
+     - 8.598
+     - 106.8
+     - 27.64
+     - 598.8
      - 39.98
    * - ff_low_hot
      - 258.4
      - 0.6932
-     - 84.34
-     - 3.188
+     - 84.31
+     - 3.187
      - 111.2
-     - 76.36
-     - 59.43
-     - 10.83
-     - 11.18
-     - 88.63
-     - 30.5
-     - 597.2
+     - 77.07
+     - 59.67
+     - 10.81
+     - 11.16
+     - 88.38
+     - 30.56
+     - 597.1
      - 39.96
    * - ff_low_cold
      - 201
      - 0.5446
-     - 91.29
-     - 7.315
+     - 91.27
+     - 7.314
      - 111.6
-     - 83.21
-     - 65.97
-     - 8.303
-     - 8.472
-     - 116.9
-     - 26.29
+     - 83.93
+     - 66.21
+     - 8.287
+     - 8.456
+     - 117
+     - 26.34
      - 598.8
      - 39.98
    * - sf_typical
      - 177
      - 0.5856
-     - 90.7
+     - 90.68
      - 15.51
      - 113.2
-     - 95.52
-     - 77.65
-     - 8.838
-     - 9.027
-     - 108.8
-     - 19.12
+     - 96.27
+     - 77.89
+     - 8.822
+     - 9.01
+     - 108.4
+     - 19.14
      - 598.7
      - 39.98
    * - fs_typical
@@ -182,27 +182,27 @@ its column (1 of 130 figures).
      - 90.75
      - 6.201
      - 113.1
-     - 95.74
-     - 77.73
-     - 8.837
-     - 9.028
-     - 117.8
-     - 19.08
+     - 96.5
+     - 77.97
+     - 8.82
+     - 9.011
+     - 117.9
+     - 19.11
      - 598.8
      - 39.98
    * - sf_low_hot
      - 205
      - 0.7261
-     - 86.68
+     - 86.63
      - 20.54
      - 112.8
-     - 89.91
-     - 72.38
-     - 10.29
-     - 10.54
-     - 90.6
-     - 20.51
-     - 597.9
+     - 90.63
+     - 72.62
+     - 10.27
+     - 10.52
+     - 90.31
+     - 20.54
+     - 597.8
      - 39.97
    * - fs_low_hot
      - 254.4
@@ -210,26 +210,26 @@ its column (1 of 130 figures).
      - 85.64
      - 2.481
      - 112.5
-     - 89.84
-     - 72.27
-     - 10.23
-     - 10.55
-     - 105.7
-     - 20.32
+     - 90.57
+     - 72.51
+     - 10.21
+     - 10.53
+     - 106.1
+     - 20.35
      - 597.7
      - 39.97
    * - ss_rc_best
      - 180.2
      - 0.5613
-     - 92.09
+     - 92.08
      - 24.08
      - 111
-     - 81.77
-     - 65.57
-     - 8.3
-     - 8.468
-     - 103.4
-     - 24.63
+     - 82.48
+     - 65.82
+     - 8.283
+     - 8.451
+     - 103.6
+     - 24.68
      - 598.9
      - 39.98
    * - ff_rc_worst
@@ -238,12 +238,12 @@ its column (1 of 130 figures).
      - 81.25
      - **-11.46, missed**
      - 114.8
-     - 104.3
-     - 85.38
-     - 9.752
-     - 10.21
-     - 95.67
-     - 15.9
+     - 105.1
+     - 85.63
+     - 9.736
+     - 10.19
+     - 95.49
+     - 15.92
      - 596.2
      - 39.94
 

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work, a second review added two cases
-later, and a review of the first landed design added the F cases. The
-table lists each finding with the case that fails, its severity, the fix
-and the test or run that covers it. Runs are schematic runs of
-``signoff/nukiva.toml``, and crossing runs of ``benches/crossings.toml``.
+later, a review of the first landed design added the F cases, and the
+drawing of the input stage added the L cases. The table lists each
+finding with the case that fails, its severity, the fix and the test or
+run that covers it. Runs are runs of ``signoff/nukiva.toml`` (schematic
+up to the F cases, with the extracted input stage from the L cases on),
+and crossing runs of ``benches/crossings.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -208,8 +210,8 @@ and the test or run that covers it. Runs are schematic runs of
      - A device-parameter row cannot run on an extracted netlist, where
        devices are renumbered.
      - minor
-     - The margin bench probes A1 and A2 as ota instances in the
-       broken-loop fixture, and the ota cell stays a schematic.
+     - The margin bench probes A1 and A2 as ota instances with the gain
+       network (fixture ota_loops), and the ota cell stays a schematic.
      - project row first_stage_margin
    * - F8
      - Thin margins where the drawn input stage will cost most:
@@ -233,3 +235,58 @@ and the test or run that covers it. Runs are schematic runs of
        the committed ladder.
      - project row trim_dac_dnl; design failure "Top carry short in the
        M-2M ladder"; the model bench's code-step check (pending)
+   * - L1
+     - With A1's and A2's inverting inputs and outputs joined to the
+       network inside the drawn cell, the loop benches would break the
+       loops outside it, so pm_input_common_mode and input_open_loop
+       would never see the drawn fb wiring and resistor string.
+     - serious
+     - The drawn cell has a1_inn, a2_inn, a1_out and a2_out apart from
+       fb1, fb2, o1 and o2, joined in the macro. The broken-loop fixture
+       breaks the loops at these ports of the drawn cell.
+     - stability and open_loop rows on the extracted input stage, every
+       corner
+   * - L2
+     - Estimated wire capacitors inside the drawn cell would count the
+       wiring twice, and ideal capacitors fail LVS.
+     - minor
+     - The ota cell and the gain network carry none. A3 keeps its ld and
+       lo estimates in the difference stage, the o1 and o2 runs to the
+       difference stage move to the macro, and A3's tail and fo nets
+       (25 fF against the 1.45 pF Miller capacitor) get none.
+     - lvs of signoff/input_stage.toml
+   * - L3
+     - The sign-off's DRC run of the kit's deck checks LU.a but not LU.b,
+       and its shielded spacing measure passes two wide Metal2 lines
+       facing each other at 0.22 um.
+     - serious
+     - layout/rules.py checks LU.b and the wide-metal spacing on the
+       flattened input stage in CI, and every NMOS row has a substrate
+       tie row within 20 um.
+     - make rules in CI, tests/test_rules.py, planted fault
+       load_tie_row_left_out
+   * - L4
+     - A matched quad needs each device in two halves, and 70 um of
+       10 um fingers does not halve.
+     - minor
+     - The schematic shows the halves as drawn: the pair as 2 x 35 um in
+       7 um fingers, cascodes and loads in their old fingers. The margin
+       bench reads every half.
+     - lvs of signoff/input_stage.toml, project row first_stage_margin
+   * - L5
+     - CMRR at fast reads 81.5 dB with the drawn input stage against
+       82.4 dB on the schematic before the matched devices were halved,
+       and the common-mode phase margin at fast 75.0 deg against
+       79.0 deg on today's schematic.
+     - minor
+     - None yet. The row holds with 1.5 dB to spare on 30 samples.
+     - cmrr row at every corner, 30 samples
+   * - L6
+     - On the schematic input stage, the stability bench finds no
+       operating point at slow, while the extracted one converges.
+     - minor
+     - Cause not found. The sign-off simulates the extracted cell, so
+       the row is judged. The schematic figure at slow is missing from
+       the results.
+     - design failure "No operating point for the schematic loop bench
+       at slow"

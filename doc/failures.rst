@@ -208,6 +208,31 @@ Phase margin read on the wrong branch
    *Fix.* A phase that starts above +90 deg is moved down by 360 deg
    before the margin is read.
 
+Input stage layout
+------------------
+
+The kit's LVS deck compared against nothing
+   *Symptom.* ``run_lvs.py`` with the schematic written as subcircuit
+   calls reported "Netlists don't match" against an empty reference and
+   still exited 0. With inline ``$`` comments left in, it stopped on a pin
+   count.
+   *Cause.* The deck's reader takes kit devices as M, R and C lines and
+   does not strip ``$`` comments.
+   *Fix.* ``make layout-lvs`` writes the schematic with M, R and C lines
+   and no comments, and fails unless the deck prints "PASS (netlists
+   match)".
+
+No operating point for the schematic loop bench at slow (open)
+   *Symptom.* ``signoff sim signoff/nukiva.toml stability --schematic``
+   at slow stops with "Transient op failed, timestep too small" at the
+   first held bridge level, after gmin and source stepping fail. The same
+   bench on the extracted input stage converges, as do open_loop (same
+   fixture) and margin on the schematic.
+   *Cause.* Not found. A .dc sweep of the bridge ahead of the operating
+   point and raised iteration limits (itl1, itl6) did not help.
+   *Fix.* None. The sign-off judges the extracted cell, and the results
+   table leaves the schematic figure at slow empty.
+
 Bias and trim DAC
 -----------------
 

@@ -30,6 +30,7 @@ def test_same_cells_options_and_benches():
     signoff = load(SIGNOFF)
     crossing = load(CROSSINGS)
     assert crossing["library"] == signoff["library"]
+    assert crossing["cell"] == signoff["cell"]
     assert crossing["spice"] == signoff["spice"]
     assert crossing["bench"] == signoff["bench"]
     report(f"{len(crossing['bench'])} benches as in the sign-off")
