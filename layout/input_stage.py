@@ -1,8 +1,6 @@
 # Input stage layout
 import argparse
-import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,12 +9,8 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import network  # noqa: E402
 import ota  # noqa: E402
+from kit import METAL3, METAL4, ROOT, VIA3, draw_devices  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
@@ -33,25 +27,6 @@ STRAP = 2.0
 
 PORTS = ["vdd", "vss", "inp", "inn", "a1_inn", "a2_inn", "fb1", "fb2",
          "a1_out", "a2_out", "o1", "o2", "vbp", "vbpc", "trim_up", "trim_down"]
-
-
-def generate(devices, build):
-    # Draw every device in one KLayout run with the kit's PCells
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise SystemExit("input_stage: PDK_ROOT is not set")
-    spec = build / "input_stage_devices.json"
-    gds = build / "input_stage_devices.gds"
-    spec.write_text(json.dumps(devices, indent=1) + "\n")
-    environment = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout")
-    command = ["klayout", "-zz", "-r", str(ROOT / "layout/pcells.py"), "-rd", f"spec={spec}", "-rd", f"out={gds}"]
-    subprocess.run(command, env=environment, check=True, cwd=ROOT)
-    library = gdstk.read_gds(str(gds))
-    cells = {cell.name: cell for cell in library.cells}
-    missing = [device["name"] for device in devices if device["name"] not in cells]
-    if missing:
-        raise SystemExit(f"input_stage: the kit drew no {', '.join(missing)}")
-    return cells
 
 
 class Placed:
@@ -196,7 +171,7 @@ def main():
     build.mkdir(parents=True, exist_ok=True)
 
     print(f"input_stage: drawing {len(ota.DEVICES) + len(network.DEVICES)} devices with the kit's PCells", flush=True)
-    cells = generate(ota.DEVICES + network.DEVICES, build)
+    cells = draw_devices(ota.DEVICES + network.DEVICES, build, "input_stage")
 
     print("input_stage: drawing the OTA and the gain network", flush=True)
     ota_cell, ota_ports = ota.draw(cells)

@@ -1,26 +1,10 @@
 # Input stage gain network
-import json
 import math
-import os
-import subprocess
 import sys
-from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
-
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
+from kit import METAL1, METAL2, METAL3, METAL4, METAL5, ROOT, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, draw_devices
 
 # Unit array
 PITCH = 3.0
@@ -458,34 +442,14 @@ def draw_order():
     return text
 
 
-def generate(spec, out):
-    # Draw the devices in KLayout with the kit's PCells
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise SystemExit("network: PDK_ROOT is not set")
-    environment = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout")
-    spec.write_text(json.dumps(DEVICES, indent=1))
-    command = ["klayout", "-zz", "-r", str(ROOT / "layout/pcells.py"),
-               "-rd", f"spec={spec}", "-rd", f"out={out}"]
-    subprocess.run(command, env=environment, check=True)
-
-
 def main():
     build = ROOT / "build/layout"
     build.mkdir(parents=True, exist_ok=True)
-    spec = build / "network_devices.json"
-    devices = build / "network_devices.gds"
     out = build / "network.gds"
 
     # Generate and read the devices
     print(f"network: drawing {len(DEVICES)} devices with the kit's PCells", flush=True)
-    generate(spec, devices)
-
-    library = gdstk.read_gds(str(devices))
-    cells = {c.name: c for c in library.cells}
-    missing = [d["name"] for d in DEVICES if d["name"] not in cells]
-    if missing:
-        raise SystemExit(f"network: {devices} lacks {', '.join(missing)}")
+    cells = draw_devices(DEVICES, build, "network")
 
     print("network: drawing the array, the ring and the caps", flush=True)
     cell, ports = draw(cells)

@@ -1,31 +1,13 @@
 # Two-stage Miller OTA
-import json
 import math
-import os
-import subprocess
 import sys
-from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
+from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, ROOT, TOPMETAL1, TOPVIA1,
+                 VIA1, VIA2, VIA3, VIA4, draw_devices)
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-NWELL = (31, 0)
 PSD = (14, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
 VIAS = (VIA1, VIA2, VIA3, VIA4)
 
 GRID = 0.005
@@ -475,23 +457,6 @@ def draw(cells):
     return cell, router.ports
 
 
-def generate(out_dir):
-    out_dir.mkdir(parents=True, exist_ok=True)
-    spec = out_dir / "ota_devices.json"
-    gds = out_dir / "ota_devices.gds"
-    spec.write_text(json.dumps(DEVICES, indent=1) + "\n")
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(environment["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    command = ["klayout", "-zz", "-r", str(ROOT / "layout" / "pcells.py"), "-rd", f"spec={spec}", "-rd", f"out={gds}"]
-    subprocess.run(command, check=True, env=environment, cwd=ROOT)
-    library = gdstk.read_gds(str(gds))
-    cells = {cell.name: cell for cell in library.cells}
-    missing = [device["name"] for device in DEVICES if device["name"] not in cells]
-    if missing:
-        raise SystemExit(f"ota: the kit drew no {', '.join(missing)}")
-    return cells
-
-
 def render(gds, png):
     # Picture of the drawing layers, skipped where KLayout has no viewer module
     try:
@@ -520,7 +485,7 @@ def render(gds, png):
 def main():
     out_dir = ROOT / "build" / "layout"
     print("ota: drawing the kit's devices", flush=True)
-    cells = generate(out_dir)
+    cells = draw_devices(DEVICES, out_dir, "ota")
     print("ota: placing and routing", flush=True)
     cell, ports = draw(cells)
     (x0, y0), (x1, y1) = cell.bounding_box()
