@@ -29,45 +29,59 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
 
 ## Results
 
-The figures below are schematic figures (every analog block as transistors, estimated wire loads, kit standard cells for the decoder). They come from `signoff run signoff/nukiva.toml` on commit b58e2e9, run on 2026-12-25 in a working tree on 8 cores, whose verdict was SIGNOFF OPEN: everything that failed is on the pending list. `.ci/run` on a clean clone of the next commit, d886996, which changed only documents, gave the same figures and the same verdict in 11.5 minutes with an empty HOME. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. No layout is drawn yet, so no figure comes from an extracted netlist, and no figure comes from a model.
+A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. No figure comes from a model. The run was made on 2026-12-26 on 8 cores in the working tree that became commit f6671ba (the next commit only moved the layout scripts' shared layers into layout/kit.py and draws the same GDS), and its verdict was SIGNOFF OPEN: everything that failed is on the pending list. `.ci/run` on a clean clone of commit 82e6500 with an empty HOME gave the same figures and verdicts (SIGNOFF PASS for the input stage, SIGNOFF OPEN for the macro) and exit 0 in 16.5 minutes on 8 cores. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. For gain, bandwidth and the loops, the schematic figure of the same design (`signoff sim signoff/nukiva.toml BENCH --schematic`, same day) stands beside the extracted one.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| gain (gain bench) | 39.7 to 40.3 dB | 39.97 | 39.97 | 39.96 |
-| output swing for 6 mV pp (gain bench) | 540 to 660 mV | 598.0 | 598.2 | 596.9 |
-| -3 dB bandwidth (bandwidth bench) | at least 10 kHz | 19.5 | 12.7 | 32.7 |
-| input noise, 0.5 Hz to 1 kHz (noise bench) | at most 8 uVrms | | 7.26 at 70 C | |
-| offset after trim, 30 samples (trim bench) | at most 60 uV | 38.0 | | |
-| offset drift 0 to 70 C, 30 samples (trim bench, stretch row) | at most 250 uV | 161.1 | | |
-| untrimmed offset sigma, 30 samples (trim bench, stretch row) | none | 284 uV | | |
-| trim range, code +127 (trim_range bench) | 7 to 12 mV | 8.93 | 7.63 | 11.21 |
-| trim range, code -127 (trim_range bench) | 7 to 12 mV | 9.00 | 7.69 | 11.36 |
-| CMRR at 50 Hz, 30 samples (cmrr bench) | at least 80 dB | 90.2 | 88.6 | 82.4 |
+| gain, extracted input stage (gain bench) | 39.7 to 40.3 dB | 39.98 | 39.99 | 39.96 |
+| gain, schematic | 39.7 to 40.3 dB | 39.98 | 39.99 | 39.96 |
+| input stage gain alone, extracted (input_gain bench, signoff/input_stage.toml) | 33.68 to 34.28 dB | 33.97 | 33.97 | 33.95 |
+| input stage gain alone, schematic | 33.68 to 34.28 dB | 33.97 | 33.97 | 33.95 |
+| output swing for 6 mV pp, extracted (gain bench) | 540 to 660 mV | 598.8 | 599.1 | 597.3 |
+| -3 dB bandwidth, extracted (bandwidth bench) | at least 10 kHz | 19.07 | 12.42 | 31.86 |
+| -3 dB bandwidth, schematic | at least 10 kHz | 19.15 | 12.48 | 32.03 |
+| phase margin, input differential, extracted (stability bench) | at least 45 deg | 112.8 | 112.8 | 111.6 |
+| phase margin, input differential, schematic | at least 45 deg | 113.2 | no operating point | 112.0 |
+| phase margin, input common mode, extracted | at least 45 deg | 91.9 | 103.0 | 75.0 |
+| phase margin, input common mode, schematic | at least 45 deg | 96.4 | no operating point | 79.0 |
+| phase margin, difference stage, extracted | at least 45 deg | 77.9 | 89.6 | 61.8 |
+| phase margin, difference stage, schematic | at least 45 deg | 77.9 | no operating point | 61.8 |
+| A1 open-loop gain into its load, extracted (open_loop bench, project row) | at least 74 dB | 91.0 | 91.9 | 84.8 |
+| A1 open-loop gain into its load, schematic | at least 74 dB | 90.9 | 91.9 | 84.8 |
+| input noise, 0.5 Hz to 1 kHz (noise bench) | at most 8 uVrms | | 7.45 at 70 C | |
+| offset after trim, 30 samples (trim bench) | at most 60 uV | 35.1 | | |
+| offset drift 0 to 70 C, 30 samples (trim bench, stretch row) | at most 250 uV | 133.3 | | |
+| untrimmed offset sigma, 30 samples (trim bench, stretch row) | none | 311 uV | | |
+| trim range, code +127 (trim_range bench) | 7 to 12 mV | 8.82 | 7.54 | 11.02 |
+| trim range, code -127 (trim_range bench) | 7 to 12 mV | 9.01 | 7.69 | 11.36 |
+| CMRR at 50 Hz, 30 samples (cmrr bench) | at least 80 dB | 88.8 | 87.8 | 81.5 |
 | power (power bench) | at most 16 uW | 12.58 | | |
-| phase margin, input differential (stability bench) | at least 45 deg | 112.4 | 112.6 | 110.9 |
-| phase margin, input common mode (stability bench) | at least 45 deg | 92.2 | 103.2 | 76.3 |
-| phase margin, difference stage (stability bench) | at least 45 deg | 73.0 | 84.4 | 57.7 |
-| start-up after the supply ramp (startup bench) | at most 200 us | 45 | 70 | 25 |
-| start-up after pd falls (startup bench) | at most 200 us | 46.9 | 64.9 | 28.9 |
-| vdd current with pd high (startup bench, project row) | at most 100 nA | 3.1 | 0.52 | 77.0 |
-| A1 open-loop gain into its load (open_loop bench, project row) | at least 74 dB | 87.0 | 87.7 | 83.5 |
-| first-stage saturation margin (margin bench, project row) | at least 0 mV | **-48.7, missed** | **-47.6, missed** | **-45.7, missed** |
+| start-up after the supply ramp (startup bench) | at most 200 us | 45 | 65 | 25 |
+| start-up after pd falls (startup bench) | at most 200 us | 46.9 | 69.9 | 29.9 |
+| vdd current with pd high (startup bench, project row) | at most 100 nA | 3.0 | 0.79 | 77.0 |
+| first-stage saturation margin, schematic ota cells (margin bench, project row) | at least 0 mV | 10.6 | 11.0 | 5.8 |
 | DAC differential nonlinearity (trim_dac_block bench, project row) | at most 1 LSB | 0.56 | 0.47 | 0.63 |
 | tail unit source-drain voltage (bias_block bench, project row) | at least 120 mV | 203 | 159 | 275 |
 | decoder self-check failures (decoder bench, Icarus) | 0 | 0 | | |
 | decoder outputs unknown in power-down (decoder bench, Icarus) | 0 | 0 | | |
 
-The first-stage margin is missed by the output-side load cascode alone, which sits below the model's vdss at every corner while the open-loop gain stays at 83.5 dB or more. The design failures explain why the first stage's chain does not fit under the fast corner's tail. The planted fault (the nulling resistor drawn with its width and length swapped) fails the difference stage's phase margin, as it must.
+On the schematic input stage, the stability bench finds no operating point at slow, while the extracted one converges; the design failures record what was tried. At slow, the gain and startup benches reached their first operating point, with the supply still at 0 V, by ngspice's transient fallback, which the sign-off notes. The planted faults are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, and the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`.
 
-In one slow mismatch sample (27) of the cmrr bench, ngspice reached the operating point at code -127 by its transient fallback, which the sign-off notes. That value, 111.9 dB, is not the sample's worst (99.3 dB).
-
-The corner crossings (`make crossings`, on the same commit) meet every row but the first-stage margin, which reads -39 to -60 mV there. doc/crossings.rst has the table.
+The corner crossings (`make crossings`, on the schematic input stage, commit 6c2c8d7) meet every row except the first-stage margin at ff_rc_worst (-11.5 mV). doc/crossings.rst has the table.
 
 Rows that are not yet met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
+### Input stage layout
+
+![Input stage layout](doc/input_stage_layout.png)
+
+The input stage is 285 um by 404 um (115,300 um2): A2 mirrored at the bottom, the gain network in the middle, A1 on top. Each input pair, its cascodes and the NMOS load are cross-coupled quads with dummies, and the 13 PMOS current units sit in one array with the tail units and the replica in the middle. The 100 gain units lie in two rows, R1a and R1b interleaved with the two Rg units at the centre and two dummies at each end, and the second row is the first turned by 180 degrees. A1's and A2's inverting inputs and outputs have ports of their own beside fb1, fb2, o1 and o2, and the macro joins them, so that the loop benches break the loops at the drawn cell.
+
+`signoff run signoff/input_stage.toml` (same day, same working tree) gave SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match in Magic and Netgen, the extraction, the input stage gain at every corner, and the planted layout fault. `make rules` finds no LU.b or wide-metal spacing violation. `make layout-lvs` ran the kit's own KLayout LVS deck on the same GDS: "Comparison mode: PASS (netlists match)", with 0 errors.
+
 ## Tools
 
-The project needs the `signoff` command, the project's sign-off tool, together with ngspice 45, Yosys, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest, and GNU Make. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, the project's sign-off tool, together with ngspice 45, Yosys, Icarus Verilog, KLayout (with its Python module), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy, gdstk and pytest, and GNU Make. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
@@ -77,11 +91,21 @@ Run the tests:
 make test
 ```
 
-Run the sign-off of the macro at every corner, with its mismatch samples (11.5 minutes on 8 cores in the CI run named under Results):
+Run the sign-off of the macro at every corner, with its mismatch samples:
 
 ```
 make signoff
 ```
+
+Draw the input stage into build/layout/input_stage.gds, check it against the project's own LU.b and wide-metal spacing rules, and run the kit's KLayout LVS deck on it:
+
+```
+make layout
+make rules
+make layout-lvs
+```
+
+`make layout-picture` redraws doc/input_stage_layout.png, which is generated by layout/input_stage.py and committed.
 
 While you work on a block, run one bench at one corner, for example `make bench BENCH=stability CORNER=slow`, which calls `signoff sim signoff/nukiva.toml stability --corner slow`.
 
@@ -104,6 +128,7 @@ It writes doc/crossings.rst, with each figure against its row's bound and the co
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | scripts/ | the decoder netlist generator and the crossing runner |
 | tests/ | pytest tests, with tests/cases for the project's own inputs and tests/faults for the planted faults |
-| doc/ | the design review table, the design failure notes and the crossing results |
+| layout/ | the input stage layout scripts (the OTA, the gain network and the top cell on the kit's PCells), and the rule checks of our own |
+| doc/ | the design review table, the design failure notes, the crossing results and the layout picture |
 
 The sizer sweeps the kit's devices into gm/ID tables (`make sizer`) and prints the OTA device choices (`make ota-sizes`), which spice/ota.spice quotes beside each device that it sized.
