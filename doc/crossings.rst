@@ -82,8 +82,9 @@ typical model.
 Results
 -------
 
-The figures are schematic figures, each the worst value of its run. They
-were made by ``python3 scripts/crossings.py -j 4`` on commit 6c2c8d7 with uncommitted changes to .ci/run, Makefile, layout/ota.py, signoff/input_stage.toml in 7 minutes,
+Each figure is the worst value of its run. The input stage is simulated
+from its extracted layout, the other blocks from their schematics. They
+were made by ``python3 scripts/crossings.py -j 6`` on commit 385a2dd in 8 minutes,
 which ran
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING --out build/crossings/CROSSING/BENCH``
 for every bench and crossing. A figure in bold misses the bound named in
@@ -109,113 +110,113 @@ its column (1 of 130 figures).
    * - ss_hot
      - 208.8
      - 0.6865
-     - 88.3
+     - 88.31
      - 16.46
-     - 113.4
-     - 101.5
-     - 83.22
+     - 113.1
+     - 96.67
+     - 83.2
      - 9.862
      - 10.1
-     - 103.3
-     - 14.62
+     - 103.2
+     - 14.56
      - 598.4
      - 39.98
    * - ff_cold
      - 213.8
      - 0.4796
-     - 91.66
+     - 91.76
      - 9.221
-     - 112.3
-     - 86.21
-     - 67.98
-     - 8.427
+     - 111.9
+     - 82.1
+     - 67.96
+     - 8.426
      - 8.598
-     - 106.8
-     - 27.64
-     - 598.8
+     - 106.7
+     - 27.52
+     - 598.9
      - 39.98
    * - ff_low_hot
      - 258.4
      - 0.6932
-     - 84.31
+     - 84.39
      - 3.187
-     - 111.2
-     - 77.07
-     - 59.67
+     - 111
+     - 73.09
+     - 59.63
      - 10.81
      - 11.16
-     - 88.38
-     - 30.56
-     - 597.1
+     - 88.46
+     - 30.38
+     - 597.2
      - 39.96
    * - ff_low_cold
      - 201
      - 0.5446
-     - 91.27
+     - 91.38
      - 7.314
-     - 111.6
-     - 83.93
-     - 66.21
-     - 8.287
-     - 8.456
-     - 117
-     - 26.34
+     - 111.2
+     - 79.81
+     - 66.19
+     - 8.286
+     - 8.455
+     - 116.9
+     - 26.2
      - 598.8
      - 39.98
    * - sf_typical
      - 177
      - 0.5856
-     - 90.68
+     - 90.74
      - 15.51
-     - 113.2
-     - 96.27
-     - 77.89
+     - 112.9
+     - 91.67
+     - 77.87
      - 8.822
      - 9.01
-     - 108.4
-     - 19.14
+     - 109.1
+     - 19.06
      - 598.7
      - 39.98
    * - fs_typical
      - 227.6
      - 0.545
-     - 90.75
+     - 90.76
      - 6.201
-     - 113.1
-     - 96.5
-     - 77.97
+     - 112.7
+     - 91.9
+     - 77.95
      - 8.82
      - 9.011
-     - 117.9
-     - 19.11
+     - 117.8
+     - 19.02
      - 598.8
      - 39.98
    * - sf_low_hot
      - 205
      - 0.7261
-     - 86.63
+     - 86.7
      - 20.54
-     - 112.8
-     - 90.63
-     - 72.62
+     - 112.4
+     - 86.23
+     - 72.59
      - 10.27
      - 10.52
      - 90.31
-     - 20.54
-     - 597.8
+     - 20.44
+     - 597.9
      - 39.97
    * - fs_low_hot
      - 254.4
      - 0.6823
-     - 85.64
+     - 85.66
      - 2.481
-     - 112.5
-     - 90.57
-     - 72.51
+     - 112.2
+     - 86.21
+     - 72.48
      - 10.21
      - 10.53
-     - 106.1
-     - 20.35
+     - 106.2
+     - 20.25
      - 597.7
      - 39.97
    * - ss_rc_best
@@ -223,29 +224,29 @@ its column (1 of 130 figures).
      - 0.5613
      - 92.08
      - 24.08
-     - 111
-     - 82.48
-     - 65.82
+     - 110.7
+     - 78.12
+     - 65.79
      - 8.283
      - 8.451
      - 103.6
-     - 24.68
-     - 598.9
+     - 24.53
+     - 599
      - 39.98
    * - ff_rc_worst
      - 235
      - 0.594
-     - 81.25
+     - 81.34
      - **-11.46, missed**
-     - 114.8
-     - 105.1
-     - 85.63
+     - 114.4
+     - 100.5
+     - 85.61
      - 9.736
      - 10.19
-     - 95.49
-     - 15.92
+     - 95.61
+     - 15.87
      - 596.2
-     - 39.94
+     - 39.95
 
 To run the crossings again after a change to the blocks, use
 ``make crossings`` (``JOBS=N`` sets the number of simulations at once).

@@ -67,7 +67,7 @@ A1, A2 and the gain network are drawn (the input stage, below). Every whole-macr
 
 On the schematic input stage, the stability bench finds no operating point at slow, while the extracted one converges; the design failures record what was tried. At slow, the gain and startup benches reached their first operating point, with the supply still at 0 V, by ngspice's transient fallback, which the sign-off notes. The planted faults are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, and the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`.
 
-The corner crossings (`make crossings`, on the schematic input stage, commit 6c2c8d7) meet every row except the first-stage margin at ff_rc_worst (-11.5 mV). doc/crossings.rst has the table.
+The corner crossings (`make crossings` on commit 385a2dd, with the extracted input stage) meet every row except the first-stage margin at ff_rc_worst (-11.5 mV, on the schematic ota cells that the margin bench probes). doc/crossings.rst has the table.
 
 Rows that are not yet met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
