@@ -9,13 +9,11 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import network  # noqa: E402
 import ota  # noqa: E402
-from kit import METAL3, METAL4, ROOT, VIA3, draw_devices  # noqa: E402
+from kit import METAL3, METAL4, PIN, ROOT, VIA, VIA3, VIA_PITCH, draw_devices  # noqa: E402
 
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
-VIA = 0.19
-VIA_PITCH = 0.5
 VIA_MARGIN = 0.2
 
 # Floorplan: A2 mirrored at the bottom, the network, A1 on top
@@ -24,9 +22,6 @@ EDGE_LEFT = -10.0
 EDGE_RIGHT_ROOM = 10.0
 TRUNK = 2.0
 STRAP = 2.0
-
-PORTS = ["vdd", "vss", "inp", "inn", "a1_inn", "a2_inn", "fb1", "fb2",
-         "a1_out", "a2_out", "o1", "o2", "vbp", "vbpc", "trim_up", "trim_down"]
 
 
 class Placed:
@@ -94,7 +89,6 @@ def assemble(ota_cell, ota_ports, network_cell, network_ports):
     a2 = Placed(ota_ports, (0, 0), mirrored=True, height=ota_height)
     gain = Placed(network_ports, (network_x, network_y))
     right = ota_width + EDGE_RIGHT_ROOM
-    top_edge = a1_y + ota_height
 
     # Bring the amplifiers' own pins to the cell's sides
     for name, block, pin, x_end in [
@@ -103,8 +97,8 @@ def assemble(ota_cell, ota_ports, network_cell, network_ports):
         ("a2_inn", a2, "inn", right), ("a2_out", a2, "out", right),
     ]:
         y0, y1 = stub(top, block.pin(pin), x_end)
-        edge = x_end if x_end < 0 else x_end - 1.6
-        label(top, METAL3, name, edge, y0, edge + 1.6, y1)
+        edge = x_end if x_end < 0 else x_end - PIN
+        label(top, METAL3, name, edge, y0, edge + PIN, y1)
 
     # Join the bias pins of A1 and A2 on Metal4 trunks outside the amplifiers
     for name, x_trunk in [("vbp", EDGE_LEFT / 2), ("vbpc", ota_width + EDGE_RIGHT_ROOM / 2)]:
@@ -145,9 +139,9 @@ def assemble(ota_cell, ota_ports, network_cell, network_ports):
         rectangle(top, METAL3, px0, min(py0, lane0), px1, max(py1, lane1))
         vias(top, px0, lane0, px1, lane1)
         rectangle(top, METAL4, px0, lane0, ota_width, lane1)
-        label(top, METAL4, name, ota_width - 1.6, lane0, ota_width, lane1)
+        label(top, METAL4, name, ota_width - PIN, lane0, ota_width, lane1)
 
-    return top, top_edge
+    return top
 
 
 def render(gds, png):
@@ -178,7 +172,7 @@ def main():
     network_cell, network_ports = network.draw(cells)
 
     print("input_stage: placing A2, the network and A1, and joining them", flush=True)
-    top, _ = assemble(ota_cell, ota_ports, network_cell, network_ports)
+    top = assemble(ota_cell, ota_ports, network_cell, network_ports)
     library = gdstk.Library("input_stage", unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     library.write_gds(str(out))

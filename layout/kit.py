@@ -24,6 +24,11 @@ METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
+# Via squares, their pitch in arrays, and the side of a block's port pins
+VIA = 0.19
+VIA_PITCH = 0.5
+PIN = 1.6
+
 
 def draw_devices(devices, build, stem):
     """Draw the devices with the kit's PCells in one KLayout run and return them by name."""

@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from kit import METAL1, METAL2, METAL3, METAL4, METAL5, ROOT, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, draw_devices
+from kit import METAL1, METAL2, METAL3, METAL4, METAL5, PIN, ROOT, TOPMETAL1, TOPVIA1, VIA, VIA1, VIA2, VIA3, VIA4, draw_devices
 
 # Unit array
 PITCH = 3.0
@@ -18,7 +18,6 @@ UNIT_SIDE = 0.2
 
 # Routing grid
 WIRE = 0.3
-VIA = 0.19
 TRACKS = 2
 TRACK_FIRST = 0.45
 TRACK_PITCH = 0.6
@@ -32,7 +31,6 @@ OUTER_PATH = 0.65
 RING_GAP = 1.45
 CAP_PLATE = 27.0
 EDGE_MARGIN = 0.6
-PIN = 1.6
 
 CENTRE = (COLUMNS - 1) / 2
 

@@ -4,8 +4,8 @@ import sys
 
 import gdstk
 
-from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, ROOT, TOPMETAL1, TOPVIA1,
-                 VIA1, VIA2, VIA3, VIA4, draw_devices)
+from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PIN, ROOT, TOPMETAL1, TOPVIA1,
+                 VIA, VIA1, VIA2, VIA3, VIA4, VIA_PITCH, draw_devices)
 
 PSD = (14, 0)
 VIAS = (VIA1, VIA2, VIA3, VIA4)
@@ -20,8 +20,6 @@ GATE_VIA = 0.33
 CONT_SIZE = 0.16
 CONT_PITCH = 0.36
 STRIPE = 0.26
-VIA = 0.19
-VIA_PITCH = 0.5
 VIA_END = VIA / 2 + 0.05
 
 # Routing grid
@@ -29,7 +27,6 @@ TRACK = 0.36
 TRACK_FIRST = 0.9
 TRACK_PITCH = 0.9
 TRUNK_PITCH = 1.0
-PIN = 1.6
 PIN_ROOM = 0.8
 REGION_MARGIN = 1.2
 
