@@ -163,7 +163,8 @@ and crossing runs of ``benches/crossings.toml``.
        one wide device (W/L 1) in place of a stack of four, and the
        replica sets lo 14 mV below ld, so the load and its cascode share
        the room under fo. Every listed device clears its vdss by 5.8 mV
-       or more at every corner. The crossing ff_rc_worst still misses.
+       or more at every corner (sign-off run on the working tree of
+       f6671ba, ota cells as schematic). The crossing ff_rc_worst still misses.
      - project rows first_stage_margin and input_open_loop; pending
        (crossing_first_stage_margin); design failure "Load cascode short
        of saturation"
@@ -193,7 +194,7 @@ and crossing runs of ``benches/crossings.toml``.
      - serious
      - The same first-stage rework as F1 and F2. Every row now holds at
        every crossing except the first-stage margin at ff_rc_worst
-       (-11.5 mV).
+       (-11.5 mV, make crossings on 385a2dd).
      - make crossings (doc/crossings.rst); pending
        (crossing_first_stage_margin)
    * - F4
@@ -274,10 +275,12 @@ and crossing runs of ``benches/crossings.toml``.
        bench reads every half.
      - lvs of signoff/input_stage.toml, project row first_stage_margin
    * - L5
-     - CMRR at fast reads 81.5 dB with the drawn input stage against
-       82.4 dB on the schematic before the matched devices were halved,
-       and the common-mode phase margin at fast 75.0 deg against
-       79.0 deg on today's schematic.
+     - CMRR at fast reads 81.5 dB with the extracted input stage
+       (sign-off run on the working tree of f6671ba) against 82.4 dB on
+       the schematic before the matched devices were halved (sign-off
+       run on the working tree of ed2049c), and the common-mode phase
+       margin at fast 75.0 deg against 79.0 deg on the schematic of the
+       same design (stability bench with --schematic, same day).
      - minor
      - None yet. The row holds with 1.5 dB to spare on 30 samples.
      - cmrr row at every corner, 30 samples

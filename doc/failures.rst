@@ -140,12 +140,13 @@ Load cascode short of saturation
       the current puts lo 14 mV below ld. Every listed device then clears
       its vdss at every corner, 5.8 mV at least (xm4 at fast, code +127).
 
-   *Fix.* Attempt 5 (commit after 3afa462). The sign-off run on that
-   working tree met every row; noise rose from 7.26 to 7.46 uVrms and the
-   untrimmed sigma from 284 to 333 uV. At the crossings the row is met
-   everywhere but ff_rc_worst, where the bias current falls and fo with
-   it, and xm4 reads -11.5 mV (Corner crossings). That crossing stays on
-   the pending list.
+   *Fix.* Attempt 5 (commit ed2049c). The schematic sign-off run on the
+   working tree that became ed2049c met every row, with 5.8 mV of margin
+   at fast; noise rose from 7.26 to 7.46 uVrms and the untrimmed sigma
+   from 284 to 333 uV. At the crossings (make crossings on 385a2dd) the
+   row is met everywhere but ff_rc_worst, where the bias current falls
+   and fo with it, and xm4 reads -11.5 mV (Corner crossings). That
+   crossing stays on the pending list.
 
 Threshold that moves with finger width
    *Symptom.* With a 10 um wide replica stack and cascode beside 20 um
