@@ -29,7 +29,7 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
 
 ## Results
 
-A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. No figure comes from a model. The run was made on 2026-12-26 on 8 cores in the working tree that became commit f6671ba (the next commit only moved the layout scripts' shared layers into layout/kit.py and draws the same GDS), and its verdict was SIGNOFF OPEN: everything that failed is on the pending list. `.ci/run` on a clean clone of commit 82e6500 with an empty HOME gave the same figures and verdicts (SIGNOFF PASS for the input stage, SIGNOFF OPEN for the macro) and exit 0 in 16.5 minutes on 8 cores. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. For gain, bandwidth and the loops, the schematic figure of the same design (`signoff sim signoff/nukiva.toml BENCH --schematic`, same day) stands beside the extracted one.
+A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. No figure comes from a model. The run was made on 2026-12-26 on 8 cores in the working tree that became commit f6671ba (the next commit only moved the layout scripts' shared layers into layout/kit.py and draws the same GDS), and its verdict was SIGNOFF OPEN: everything that failed is on the pending list. `.ci/run` on a clean clone of commit 1ea97e8 beside the shared lock, with an empty HOME, gave the same figures and verdicts (SIGNOFF PASS for the input stage, SIGNOFF OPEN for the macro, the lock check passed) and exit 0 in 16.1 minutes on 8 cores. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. For gain, bandwidth and the loops, the schematic figure of the same design (`signoff sim signoff/nukiva.toml BENCH --schematic`, same day) stands beside the extracted one.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
