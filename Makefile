@@ -6,9 +6,10 @@ BENCH ?= gain
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all sizer ota-sizes decoder layout layout-picture rules layout-lvs bench test signoff crossings clean
+.PHONY: all sizer ota-sizes decoder model flow layout layout-picture rules layout-lvs bench test signoff crossings \
+	model-montecarlo model-linearity plots clean
 
-all: sizer decoder layout
+all: sizer decoder model layout
 
 # gm/ID tables of the kit devices
 sizer:
@@ -20,6 +21,15 @@ ota-sizes: sizer
 # Gate netlist of the trim decoder
 decoder:
 	$(PYTHON) scripts/synth_decoder.py --spice spice/trim_decoder.spice --verilog build/decoder/trim_decoder_gates.v
+
+# Verilog-A model for ngspice
+model:
+	mkdir -p build/model
+	openvaf model/nukiva.va -o build/model/nukiva.osdi
+
+# Trim decoder through the kit's stock OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # Input stage layout from the kit's PCells
 layout:
@@ -56,6 +66,28 @@ signoff:
 # Block benches at the corner crossings, outside CI
 crossings: layout
 	$(PYTHON) scripts/crossings.py -j $(JOBS)
+
+# Trim Monte Carlo and linearity on the model, outside CI
+# The model card comes from the model bench at tt and the spread from transistor mismatch samples.
+SAMPLES ?= 150
+DRAWS ?= 2000
+MODEL_CARD := build/records/model/spec/model/tt/nukiva_model.spice
+
+$(MODEL_CARD): model layout
+	signoff sim $(CONFIG) model --corner tt --out build/records/model
+
+model-montecarlo: $(MODEL_CARD)
+	signoff sim benches/records.toml spread --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/records/spread
+	$(PYTHON) -m nukiva.model_records collect --runs build/records/spread/spec/spread --out doc/records/model_spread.csv
+	$(PYTHON) -m nukiva.model_records montecarlo --card $(MODEL_CARD) --spread doc/records/model_spread.csv \
+	    --draws $(DRAWS) --seed 1 --record doc/records/model_montecarlo.txt
+
+model-linearity: $(MODEL_CARD)
+	$(PYTHON) -m nukiva.model_records linearity --card $(MODEL_CARD) --record doc/records/model_linearity.txt
+
+# Datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

@@ -172,11 +172,11 @@ def buffer_cell(netlist_text):
     raise BenchError(f"no sg13g2_buf_1 in the kit under {pdk_root}")
 
 
-def build_deck(settings, levels):
-    """Write the bench deck and return its path."""
+def deck_lines(settings, levels, title="Nukiva trim bench"):
+    """Return the lines of the macro bench deck, without its .end."""
     netlist_text = settings.netlist.read_text()
     lines = [
-        "Nukiva trim bench",
+        title,
         f".include {settings.header}",
         f".include {settings.netlist}",
     ]
@@ -200,8 +200,8 @@ def build_deck(settings, levels):
         f"rbottom_p bridge_p 0 {BRIDGE_OHM:g}",
         f"rtop_n excitation bridge_n {BRIDGE_OHM:g}",
         f"rbottom_n bridge_n 0 {BRIDGE_OHM:g}",
-        "vimbalance_p inp bridge_p dc 0",
-        "vimbalance_n inn bridge_n dc 0",
+        "vimbalance_p inp bridge_p dc 0 ac 0",
+        "vimbalance_n inn bridge_n dc 0 ac 0",
         "",
         "* Digital pins through kit buffers",
         "vpd_source pd_source 0 dc 0",
@@ -221,10 +221,14 @@ def build_deck(settings, levels):
         f"isensor 0 sensor dc {SENSOR_A:g}",
         f"rsensor sensor 0 {SENSOR_OHM:g} tc1={SENSOR_TC1:g}",
         "",
-        ".end",
     ]
+    return lines
+
+
+def build_deck(settings, levels):
+    """Write the bench deck and return its path."""
     deck = settings.work / "trim_bench.spice"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text("\n".join(deck_lines(settings, levels) + [".end"]) + "\n")
     return deck
 
 
