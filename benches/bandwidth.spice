@@ -40,5 +40,8 @@ let corner_db = reference_db - 3
 meas ac corner_hz when response_db=corner_db fall=1
 let f3db_khz = corner_hz / 1000
 print f3db_khz
+
+* Write the response for the datasheet
+wrdata bandwidth_response.txt response_db
 .endc
 .end

@@ -42,6 +42,11 @@ foreach trim_code 0 127 -127
   noise v(out) vsig dec 20 0.5 1k 
   let vn_rms_uv = 1e6 * inoise_total
   print vn_rms_uv
+
+  * Write the spectrum for the datasheet
+  * The spectrum is the plot before the integrated one.
+  setplot previous
+  wrdata noise_code_{$trim_code}.txt inoise_spectrum
 end
 .endc
 .end

@@ -67,5 +67,8 @@ if (step_wake gt 0.1932) and (step_wake lt 0.2070)
 else
   echo "output after the pd release is not vref + 200 mV within 0.3 dB"
 end
+
+* Write the waveforms for the datasheet
+wrdata startup_waveforms.txt v(out) v(vref) i(vdd)
 .endc
 .end
