@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work, a second review added two cases
 later, a review of the first landed design added the F cases, and the
-drawing of the input stage added the L cases. The table lists each
+drawing of the input stage added the L cases, and the work on the model,
+the decoder's flow and the last planted faults added the V cases. The
+table lists each
 finding with the case that fails, its severity, the fix and the test or
 run that covers it. Runs are runs of ``signoff/nukiva.toml`` (schematic
 up to the F cases, with the extracted input stage from the L cases on),
@@ -137,10 +139,10 @@ and crossing runs of ``benches/crossings.toml``.
        offsets and pass trim_range, and a model copied from the circuit
        agrees with it.
      - serious
-     - The model bench must fail unless every one-code step of the
+     - The model bench fails unless every one-code step of the
        transistor offset from -127 to +127 is positive and below 100 uV.
-       The model bench is not built yet.
-     - pending (model_code_steps)
+     - model bench (row model_agreement), planted fault
+       upper_bits_swapped
    * - F1
      - At fast the constant-gm tail current nearly doubles, the
        self-biased cascode's resistor lifts the mirror's diode side to
@@ -293,3 +295,55 @@ and crossing runs of ``benches/crossings.toml``.
        the results.
      - design failure "No operating point for the schematic loop bench
        at slow"
+   * - V1
+     - Bit currents read one at a time from magnitude 0 leave the model
+       11.3 uV from the transistors at code +64, because the dump node
+       moves with the dumped current and the sum of single bits misses
+       the top carry by about 0.1 LSB.
+     - serious
+     - Each bit current is the mean of its step up from magnitude 0 and
+       its step up to magnitude 127.
+     - model_agreement row; design failure "Model off by 11 uV at the top
+       carry"
+   * - V2
+     - The atanh law with the pair's own tail current bends twice as much
+       as the moderately inverted pair, which leaves 9 uV near mid-range.
+     - serious
+     - The law's span m is read from the input OTA alone with current
+       injected at ld and lo, and the scales from nulled runs at +-127.
+     - model_agreement row; design failure "The pair's law bends less
+       than atanh"
+   * - V3
+     - The decoder's timing budget loads each magnitude output with a few
+       fF, while each drives a 0.5 um by 10 um ladder leg gate and an
+       inverter, about 50 to 75 fF.
+     - minor
+     - The flow's constraints load every magnitude bit with 100 fF and
+       the sign with 10 fF.
+     - flow bench (rows decoder_setup_slack, decoder_hold_slack)
+   * - V4
+     - The flow's zero routing violations do not cover the kit's
+       via-enclosure rules, which its detailed router skips (DRT-0349),
+       and the routed block has no metal fill, so the kit's density
+       rules fail on the block alone.
+     - minor
+     - None in the flow. The decoder is placed inside the macro, whose
+       fill and density are judged when the macro is drawn.
+     - not covered yet: the macro's layout is not drawn
+   * - V5
+     - A planted logic fault that ties the sign straight to trim7 stops
+       the decoder bench at synthesis, so the row gives no value rather
+       than failing on its figure.
+     - minor
+     - The planted logic fault is -128 no longer saturated, which the
+       bench counts as failures.
+     - planted fault minus_128_not_saturated
+   * - V6
+     - The trim bench builds its macro from the schematic input stage,
+       while the results stated that every whole-macro figure came from
+       the extracted cell.
+     - minor
+     - The results and the datasheet name the trimmed offset, its drift
+       and the untrimmed sigma as schematic figures. The specification
+       asks for transistors on these rows.
+     - README and datasheet results tables

@@ -351,3 +351,66 @@ A dead DAC passed the trim
    *Cause.* The residual test alone cannot tell.
    *Fix.* The bench also requires the step from code 0 to +64 and -64 to
    move out by at least half of its nominal 448 mV.
+
+Planted logic fault that stopped the synthesis
+   *Symptom.* The first logic fault tried (power-down gating the magnitude
+   but not the sign) made the decoder bench exit at its synthesis step
+   ("ports missing from the netlist: ['trim7']"), so the row gave no value
+   instead of failing on its figure (fault run of signoff/nukiva.toml
+   with ``--only faults``).
+   *Cause.* With the sign taken straight from trim7, Yosys wires the
+   output to the input with no cell between them, and the netlist
+   generator refuses a netlist without a cell pin on every port.
+   *Fix.* The planted logic fault is -128 no longer saturated, which the
+   decoder bench counts as failures (3, in a copy of the project). The
+   power-down case stays covered by the reset test (review case R8).
+
+Verilog-A model
+---------------
+
+Model off by 11 uV at the top carry
+   *Symptom.* The first model bench run (tt, a scratch copy of the
+   configuration) gave error_uv = 11.3 at code +64. The difference
+   between transistors and model jumped at every carry in proportion to
+   the bit's weight: 7.2 uV at +63/+64, 3.5 uV at +31/+32, 1.6 uV at
+   +15/+16. The transistor step at +63/+64 was 32.6 uV and the model's
+   25.4 uV.
+   *Cause.* Each bit current was read alone, from magnitude 0. The dump
+   node moves with the dumped current (about 11 mV between bit 6 alone
+   and bits 0 to 5 each alone), and each leg's share of its tap moves
+   with it, so the sum of single-bit currents is 0.15 % short of the DAC
+   at full code and misses the top carry by about 0.1 LSB.
+   *Fix.* Each bit current is the mean of its step up from magnitude 0
+   and its step up to magnitude 127. Recomputed on the same transistor
+   offsets, the error fell to 9.0 uV.
+
+The pair's law bends less than atanh
+   *Symptom.* With the carries fixed, the model still lay up to 9 uV
+   below the transistors near mid-range on the positive side and above
+   them on the negative side, with both ends held by the fitted scales.
+   *Cause.* At gm/ID 24.6 the pair is in moderate inversion, where
+   the offset against the DAC current bends about half as much as the
+   weak-inversion law (2/(gm/ID)) atanh(I_dac/I_T). The tail current in
+   the law sets the bend, and the pair's own tail overstates it.
+   *Fix.* The law's span m, in (2/(gm/ID)) m atanh(I_dac/(m I_T)), is
+   found from the input OTA alone as a follower with 55 nA and 110 nA
+   injected at each load node: m = 1.25 at ld and 1.16 at lo. The model
+   bench then gave error_uv = 4.73 uV at +-68 (same scratch
+   configuration, and 4.731 uV again from ``signoff sim
+   signoff/nukiva.toml model --corner tt``).
+
+Batch values split by ngspice's notes
+   *Symptom.* 16 of 150 transistor samples of the spread bench stopped
+   with "ngspice printed no value for down_without0".
+   *Cause.* The batch runs sent stdout and stderr to one file, and a
+   gmin-stepping note on stderr landed inside a printed value line
+   ("down_without0 = 1.128871Note: Starting dynamic gmin stepping").
+   *Fix.* Values are read from stdout alone, and both streams are
+   searched for failure lines. The spread was run again.
+
+Model Monte Carlo slowed to five operating points a second
+   *Symptom.* A 2000-sample trim Monte Carlo on the model had not ended
+   after ten minutes, at about 0.2 s an operating point.
+   *Cause.* ngspice keeps every plot, and each of the thousands of
+   operating points added one.
+   *Fix.* Each reading destroys its plot once the output is read.

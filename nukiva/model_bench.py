@@ -19,7 +19,6 @@ from nukiva.trim_bench import (TRIM_PINS, BenchError, TrimBench, buffer_cell, co
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/difference_stage.spice", "spice/nukiva.spice"]
-CELLS = ["bias", "ota", "input_stage", "trim_dac", "trim_decoder"]
 OSDI = "build/model/nukiva.osdi"
 SPREAD = "doc/records/model_spread.csv"
 DRAWS = 1000
@@ -420,6 +419,7 @@ def run(settings, osdi, workers, spread, draws):
     with open(nulls, "w") as log:
         offsets = {code: null(bench, code, gain, law.offset(code), log) for code in (0, CODE_MAX, CODE_MIN)}
     bench.session.close()
+    readings = bench.operating_points + len(CODES)
     law = law.fitted(offsets)
     print(f"offset {law.vos0 * 1e6:+.2f} uV at code 0, scales {law.scale_up:.4f} up and {law.scale_down:.4f} down")
     predictions = {code: law.offset(code) for code in CODES}
@@ -471,7 +471,7 @@ def run(settings, osdi, workers, spread, draws):
     steps = code_steps(transistor)
     print(f"largest difference {error * 1e6:.3f} uV at code {worst_code:+d}")
     print(f"one-code steps from {min(steps.values()) * 1e6:.2f} to {max(steps.values()) * 1e6:.2f} uV")
-    print(f"{len(CODES) + 6} transistor operating points in {time.monotonic() - started:.0f} s")
+    print(f"{readings} transistor operating points in {time.monotonic() - started:.0f} s")
     converged = montecarlo_result(montecarlo, work / "montecarlo.txt")
     print(f"trim converged on {converged:.2f} % of {draws} model samples")
 

@@ -29,7 +29,7 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
 
 ## Results
 
-A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. No figure comes from a model. The run was made on 2026-12-26 on 8 cores in the working tree that became commit f6671ba (the next commit only moved the layout scripts' shared layers into layout/kit.py and draws the same GDS), and its verdict was SIGNOFF OPEN: everything that failed is on the pending list. `.ci/run` on a clean clone of commit 1ea97e8 beside the shared lock, with an empty HOME, gave the same figures and verdicts (SIGNOFF PASS for the input stage, SIGNOFF OPEN for the macro, the lock check passed) and exit 0 in 16.1 minutes on 8 cores. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. For gain, bandwidth and the loops, the schematic figure of the same design (`signoff sim signoff/nukiva.toml BENCH --schematic`, same day) stands beside the extracted one.
+A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench is the exception: it builds its own macro netlist from the schematic input stage, so the trimmed offset, its drift and the untrimmed sigma are schematic figures. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from `.ci/run` on a clean clone of commit 257eb67 beside the shared lock, with an empty HOME, on 2026-12-26: exit 0 in 23.6 minutes on 8 cores, SIGNOFF PASS for both the input stage and the macro, the lock check passed, and the three planted faults of the macro and the layout fault of the input stage caught. Every design figure equals that of the working-tree run of the same day before the last configuration changes (the step rows and the bench order). The commits after it change documents, the plots (drawn from that run's output) and one progress line of the model bench. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. For gain, bandwidth and the loops, the schematic figure of the same design (`signoff sim signoff/nukiva.toml BENCH --schematic`, 2026-12-26, commit f6671ba's design) stands beside the extracted one.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -62,10 +62,19 @@ A1, A2 and the gain network are drawn (the input stage, below). Every whole-macr
 | first-stage saturation margin, schematic ota cells (margin bench, project row) | at least 0 mV | 10.6 | 11.0 | 5.8 |
 | DAC differential nonlinearity (trim_dac_block bench, project row) | at most 1 LSB | 0.56 | 0.47 | 0.63 |
 | tail unit source-drain voltage (bias_block bench, project row) | at least 120 mV | 203 | 159 | 275 |
+| model against transistors, offset at every code from -127 to +127 (model bench) | at most 15 uV | 4.73 | | |
+| smallest one-code step of the transistor offset (model bench, project row) | at least 0 uV | 32.6 | | |
+| largest one-code step of the transistor offset (model bench, project row) | at most 100 uV | 73.1 | | |
+| trim converging in one pass, 1000 model samples (model bench, stretch row) | at least 99 % | 100 | | |
 | decoder self-check failures (decoder bench, Icarus) | 0 | 0 | | |
 | decoder outputs unknown in power-down (decoder bench, Icarus) | 0 | 0 | | |
+| decoder routing and antenna violations (flow bench, OpenROAD) | 0 | 0 | | |
+| decoder setup slack, slow and fast Liberty with a 5% derate (flow bench) | at least 0 ns | 8.27 | | |
+| decoder hold slack, slow and fast Liberty with a 5% derate (flow bench) | at least 0 ns | 0.219 | | |
 
-On the schematic input stage, the stability bench finds no operating point at slow, while the extracted one converges; the design failures record what was tried. At slow, the gain and startup benches reached their first operating point, with the supply still at 0 V, by ngspice's transient fallback, which the sign-off notes. The planted faults are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, and the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`.
+On the schematic input stage, the stability bench finds no operating point at slow, while the extracted one converges; the design failures record what was tried. At slow, the gain and startup benches reached their first operating point, with the supply still at 0 V, by ngspice's transient fallback, which the sign-off notes. The four planted faults are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`, the two upper magnitude bits swapped between decoder and DAC fail the smallest code step (and the model's agreement), and -128 left unsaturated in the decoder fails the decoder bench.
+
+The model records run outside CI. `make model-montecarlo` (model card and 150 transistor mismatch samples of 2026-12-26, 2000 model samples, seed 1) trimmed every sample in one pass, with the largest residual at 42.3 uV (doc/records/model_montecarlo.txt). `make model-linearity` found no code whose ±3 mV sweep leaves 0.30 to 0.90 V at out (doc/records/model_linearity.txt). doc/datasheet.rst is the user guide, with the model's parameters and the plots.
 
 The corner crossings (`make crossings` on commit 385a2dd, with the extracted input stage) meet every row except the first-stage margin at ff_rc_worst (-11.5 mV, on the schematic ota cells that the margin bench probes). doc/crossings.rst has the table.
 
@@ -81,7 +90,7 @@ The input stage is 285 um by 404 um (115,300 um2): A2 mirrored at the bottom, th
 
 ## Tools
 
-The project needs the `signoff` command, the project's sign-off tool, together with ngspice 45, Yosys, Icarus Verilog, KLayout (with its Python module), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy, gdstk and pytest, and GNU Make. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, the project's sign-off tool, together with ngspice 45, OpenVAF, Yosys, Icarus Verilog, KLayout (with its Python module), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy, gdstk, matplotlib and pytest, and GNU Make. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
@@ -107,6 +116,15 @@ make layout-lvs
 
 `make layout-picture` redraws doc/input_stage_layout.png, which is generated by layout/input_stage.py and committed.
 
+Compile the Verilog-A model into build/model/nukiva.osdi (the sign-off loads it through `[spice] osdi`), and take the decoder through the kit's stock OpenROAD flow into build/flow:
+
+```
+make model
+make flow
+```
+
+The records that are too long for CI run on the model. `make model-montecarlo` runs the model bench at tt for the model's parameters, gathers the untrimmed offset and the DAC bit currents of 150 transistor mismatch samples (benches/records.toml), draws 2000 model samples from their mean and covariance and trims each one. `make model-linearity` sweeps ±3 mV about the null at every code. Both write their result, misses included, to doc/records/. `make plots` draws the datasheet's plots into doc/plots/ from the last `make signoff`.
+
 While you work on a block, run one bench at one corner, for example `make bench BENCH=stability CORNER=slow`, which calls `signoff sim signoff/nukiva.toml stability --corner slow`.
 
 Run the block benches at the corner crossings that the specification's ranges allow (ss hot, ff cold, ff at 1.08 V, sf and fs, and the passives' best and worst cases against the opposite MOS corner), outside CI:
@@ -122,13 +140,15 @@ It writes doc/crossings.rst, with each figure against its row's bound and the co
 | folder | contents |
 |---|---|
 | spice/ | one block a file: bias, ota, input_stage, difference_stage, trim_dac, nukiva, and trim_decoder (generated by scripts/synth_decoder.py from rtl/trim_decoder.sv) |
-| benches/ | ngspice testbenches, the shared bench fixture, the decoder bench and the crossing configuration |
+| benches/ | ngspice testbenches, the shared bench fixture, the decoder bench, the crossing configuration and the record configuration |
 | rtl/ | the trim decoder and its self-checking testbench |
-| nukiva/ | the gm/ID sizer, the trim procedure and the trim bench |
+| model/ | the Verilog-A model of the macro |
+| flow/ | the decoder's OpenROAD flow script, its configuration, constraints and corner timing |
+| nukiva/ | the gm/ID sizer, the trim procedure, the trim bench, the model bench and the model records |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| scripts/ | the decoder netlist generator and the crossing runner |
+| scripts/ | the decoder netlist generator, the crossing runner and the datasheet plots |
 | tests/ | pytest tests, with tests/cases for the project's own inputs and tests/faults for the planted faults |
 | layout/ | the input stage layout scripts (the OTA, the gain network and the top cell on the kit's PCells), and the rule checks of our own |
-| doc/ | the design review table, the design failure notes, the crossing results and the layout picture |
+| doc/ | the datasheet and its plots, the design review table, the design failure notes, the crossing results, the model records and the layout picture |
 
 The sizer sweeps the kit's devices into gm/ID tables (`make sizer`) and prints the OTA device choices (`make ota-sizes`), which spice/ota.spice quotes beside each device that it sized.
