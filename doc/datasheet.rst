@@ -109,7 +109,8 @@ through the bridge's own arms.
 Results
 -------
 
-Every figure below comes from ``.ci/run`` on a clean clone of commit
+You can rely on the figures below at the three sign-off corners. Every
+one comes from ``.ci/run`` on a clean clone of commit
 257eb67 with an empty HOME, on 2026-12-26 (23.6 minutes on 8 cores).
 It ran ``signoff run signoff/nukiva.toml`` (SIGNOFF PASS) and
 ``signoff run signoff/input_stage.toml`` (SIGNOFF PASS). The schematic
@@ -286,7 +287,7 @@ run at that corner.
      -
      - model and extracted input stage
    * - Smallest one-code step of the offset (project row)
-     - above 0
+     - at least 1
      - uV
      - 32.6
      -
@@ -398,8 +399,8 @@ included, and the decoder forces the DAC's sign and magnitude to 0
 whatever the trim pins carry. The decoder bench checks this in Icarus
 with unknown trim inputs. The vdd current is then leakage alone. out is
 not held at vref during power-down, so the next stage must ignore it
-until the start-up time after pd falls has passed. The bias starts by itself after pd falls and
-after the supply ramps up.
+until the start-up time after pd falls has passed. The bias starts by
+itself after pd falls and after the supply ramps up.
 
 Layout
 ------
@@ -459,7 +460,10 @@ writes (``nukiva_model.spice`` in its run folder). The model contains:
 - the input stage's closed-loop gain ``gain1`` with its pole ``pole1_hz``,
   and the difference stage's gain ``gain2`` with ``pole2_hz``;
 - the common-mode error ``cmrr_db``, referred to a bridge common mode of
-  ``vcm_nominal``;
+  ``vcm_nominal``. The model bench takes it from the macro without
+  mismatch (119.4 dB at tt), so set it to a mismatch figure, such as the
+  88.8 dB worst case of the results table, when you simulate a system's
+  common-mode rejection;
 - the supply current with pd low (``supply_on``) and high
   (``supply_off``);
 - the logic of the decoder (pins read at half the supply, -128 saturated,
@@ -496,7 +500,8 @@ doc/records/model_spread.csv). It draws 2000 model samples from their
 mean and covariance with seed 1 and trims each one with the procedure
 above. All 2000 converged in one pass, with the largest residual at
 42.3 uV. The model bench repeats the same Monte Carlo with 1000 samples
-in every sign-off run, on the model that it has just built (100 % in the
+in every sign-off run, on the model that it has just built but with the
+committed transistor spread, which CI does not make again (100 % in the
 CI run). The pair's gm/ID, the law's span and its scales are held at
 their typical values in every sample.
 

@@ -139,10 +139,11 @@ and crossing runs of ``benches/crossings.toml``.
        offsets and pass trim_range, and a model copied from the circuit
        agrees with it.
      - serious
-     - The model bench fails unless every one-code step of the
-       transistor offset from -127 to +127 is positive and below 100 uV.
-     - model bench (row model_agreement), planted fault
-       upper_bits_swapped
+     - The model bench prints the smallest and largest one-code step of
+       the nulled transistor offset from -127 to +127, and two project
+       rows require them to be at least 1 uV and at most 100 uV.
+     - project rows trim_code_step_min and trim_code_step_max, planted
+       fault upper_bits_swapped
    * - F1
      - At fast the constant-gm tail current nearly doubles, the
        self-biased cascode's resistor lifts the mirror's diode side to
@@ -306,8 +307,9 @@ and crossing runs of ``benches/crossings.toml``.
      - model_agreement row; design failure "Model off by 11 uV at the top
        carry"
    * - V2
-     - The atanh law with the pair's own tail current bends twice as much
-       as the moderately inverted pair, which leaves 9 uV near mid-range.
+     - The atanh law with the pair's own tail current bends more than the
+       moderately inverted pair (by 1.56 times at ld and 1.36 times at lo,
+       the square of the fitted spans), which leaves 9 uV near mid-range.
      - serious
      - The law's span m is read from the input OTA alone with current
        injected at ld and lo, and the scales from nulled runs at +-127.

@@ -389,13 +389,14 @@ The pair's law bends less than atanh
    below the transistors near mid-range on the positive side and above
    them on the negative side, with both ends held by the fitted scales.
    *Cause.* At gm/ID 24.6 the pair is in moderate inversion, where
-   the offset against the DAC current bends about half as much as the
-   weak-inversion law (2/(gm/ID)) atanh(I_dac/I_T). The tail current in
+   the offset against the DAC current bends less than the weak-inversion
+   law (2/(gm/ID)) atanh(I_dac/I_T): its cubic term is smaller by the
+   square of the span below, 1.56 times at ld and 1.36 times at lo. The tail current in
    the law sets the bend, and the pair's own tail overstates it.
    *Fix.* The law's span m, in (2/(gm/ID)) m atanh(I_dac/(m I_T)), is
    found from the input OTA alone as a follower with 55 nA and 110 nA
    injected at each load node: m = 1.25 at ld and 1.16 at lo. The model
-   bench then gave error_uv = 4.73 uV at +-68 (same scratch
+   bench then gave error_uv = 4.73 uV at -68 (same scratch
    configuration, and 4.731 uV again from ``signoff sim
    signoff/nukiva.toml model --corner tt``).
 

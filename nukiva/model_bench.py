@@ -39,6 +39,17 @@ INJECTED_A = (55e-9, 110e-9)
 VALUE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 
 
+# Child processes, ended if the bench stops early
+CHILDREN = []
+
+
+def end_children():
+    for process in CHILDREN:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
+
 def code_name(code):
     return f"m{-code}" if code < 0 else f"p{code}"
 
@@ -76,12 +87,14 @@ class Batch:
         self.handles = (open(self.log, "w"), open(self.errors, "w"))
         self.process = subprocess.Popen(["ngspice", "-b", self.deck.name], cwd=work, stdout=self.handles[0],
                                         stderr=self.handles[1], env=environment)
+        CHILDREN.append(self.process)
 
     def values(self):
         try:
             status = self.process.wait(timeout=RUN_SECONDS)
         except subprocess.TimeoutExpired:
             self.process.kill()
+            self.process.wait()
             raise BenchError(f"{self.name}: ngspice ran past {RUN_SECONDS} s")
         finally:
             for handle in self.handles:
@@ -374,7 +387,9 @@ def montecarlo_run(settings, osdi, spread, draws):
                "--spread", str(spread), "--draws", str(draws), "--seed", "1", "--osdi", str(osdi),
                "--vdd", f"{settings.vdd:g}", "--work", str(work / "montecarlo"), "--record", str(work / "montecarlo.txt")]
     log = open(work / "montecarlo.log", "w")
-    return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log
+    process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    CHILDREN.append(process)
+    return process, log
 
 
 def montecarlo_result(montecarlo, record):
@@ -383,6 +398,7 @@ def montecarlo_result(montecarlo, record):
         status = process.wait(timeout=RUN_SECONDS)
     except subprocess.TimeoutExpired:
         process.kill()
+        process.wait()
         raise BenchError(f"the trim Monte Carlo ran past {RUN_SECONDS} s")
     finally:
         log.close()
@@ -511,6 +527,8 @@ def main(arguments=None):
     except (BenchError, ModelError, SessionError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        end_children()
 
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")

@@ -153,6 +153,9 @@ class ModelSession:
         self.session.command("destroy all")
         return reading
 
+    def close(self):
+        self.session.close()
+
     def gain(self):
         self.set_input(1e-3)
         plus = self.read(0)
@@ -227,6 +230,7 @@ def montecarlo_command(options):
         if (index + 1) % 200 == 0:
             print(f"model records: {index + 1} samples trimmed")
 
+    model.close()
     percent = converged_percent(residuals)
     finished = [abs(value) for value in residuals if value is not None]
     spread = samples.std(axis=0, ddof=1)
@@ -274,6 +278,7 @@ def linearity_command(options):
         if error >= worst[0]:
             worst = (error, code)
         lowest, highest = min(lowest, outputs.min() + VREF_V), max(highest, outputs.max() + VREF_V)
+    model.close()
     lines = header("python3 -m nukiva.model_records linearity (make model-linearity)",
                    f"model card {options.card}; +-{SPAN_V * 1e3:g} mV about each code's null, "
                    f"{SPAN_POINTS} points, straight-line fit")

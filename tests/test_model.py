@@ -297,3 +297,22 @@ def test_law_from_card_matches_the_law_and_needs_every_parameter():
     del parameters["down3"]
     with pytest.raises(model_records.RecordError):
         model_records.law_from_card(parameters)
+
+
+def test_pair_figures_find_the_span_of_each_side():
+    tail, gm_id = 1e-6, 25.0
+    values = {"pair_gm_id": gm_id, "pair_tail": tail, "follower_zero": 12e-6}
+    for side, span, sign in (("up", 1.25, -1.0), ("down", 1.6, 1.0)):
+        for index, current in enumerate(model_bench.INJECTED_A):
+            offset = 2 / gm_id * span * math.atanh(current / (span * tail))
+            values[f"follower_{side}{index}"] = 12e-6 + sign * offset
+    found_gm_id, found_tail, spans = model_bench.pair_figures(values)
+    assert (found_gm_id, found_tail) == (gm_id, tail)
+    assert spans["up"] == pytest.approx(1.25, rel=1e-6)
+    assert spans["down"] == pytest.approx(1.6, rel=1e-6)
+    values["follower_down0"] = values["follower_zero"]
+    with pytest.raises(BenchError):
+        model_bench.pair_figures(values)
+    del values["follower_up1"]
+    with pytest.raises(BenchError):
+        model_bench.pair_figures(values)

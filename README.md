@@ -63,7 +63,7 @@ A1, A2 and the gain network are drawn (the input stage, below). Every whole-macr
 | DAC differential nonlinearity (trim_dac_block bench, project row) | at most 1 LSB | 0.56 | 0.47 | 0.63 |
 | tail unit source-drain voltage (bias_block bench, project row) | at least 120 mV | 203 | 159 | 275 |
 | model against transistors, offset at every code from -127 to +127 (model bench) | at most 15 uV | 4.73 | | |
-| smallest one-code step of the transistor offset (model bench, project row) | at least 0 uV | 32.6 | | |
+| smallest one-code step of the transistor offset (model bench, project row) | at least 1 uV | 32.6 | | |
 | largest one-code step of the transistor offset (model bench, project row) | at most 100 uV | 73.1 | | |
 | trim converging in one pass, 1000 model samples (model bench, stretch row) | at least 99 % | 100 | | |
 | decoder self-check failures (decoder bench, Icarus) | 0 | 0 | | |
@@ -72,7 +72,7 @@ A1, A2 and the gain network are drawn (the input stage, below). Every whole-macr
 | decoder setup slack, slow and fast Liberty with a 5% derate (flow bench) | at least 0 ns | 8.27 | | |
 | decoder hold slack, slow and fast Liberty with a 5% derate (flow bench) | at least 0 ns | 0.219 | | |
 
-On the schematic input stage, the stability bench finds no operating point at slow, while the extracted one converges; the design failures record what was tried. At slow, the gain and startup benches reached their first operating point, with the supply still at 0 V, by ngspice's transient fallback, which the sign-off notes. The four planted faults are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`, the two upper magnitude bits swapped between decoder and DAC fail the smallest code step (and the model's agreement), and -128 left unsaturated in the decoder fails the decoder bench.
+On the schematic input stage, the stability bench finds no operating point at slow, while the extracted one converges; the design failures record what was tried. At slow, the gain and startup benches reached their first operating point, with the supply still at 0 V, by ngspice's transient fallback, which the sign-off notes. The four planted faults are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`, the two upper magnitude bits swapped between decoder and DAC fail the smallest code step (-4461 uV; `signoff sim` of the model bench on a patched copy, same day, also missed the model's agreement at 2252 uV), and -128 left unsaturated in the decoder fails the decoder bench.
 
 The model records run outside CI. `make model-montecarlo` (model card and 150 transistor mismatch samples of 2026-12-26, 2000 model samples, seed 1) trimmed every sample in one pass, with the largest residual at 42.3 uV (doc/records/model_montecarlo.txt). `make model-linearity` found no code whose ±3 mV sweep leaves 0.30 to 0.90 V at out (doc/records/model_linearity.txt). doc/datasheet.rst is the user guide, with the model's parameters and the plots.
 
