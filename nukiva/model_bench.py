@@ -14,7 +14,7 @@ from pathlib import Path
 from nukiva.model import (CODE_MAX, CODE_MIN, CODES, MAGNITUDE_BITS, ModelError, TrimLaw, cmrr_db,
                           code_steps, finite, largest_error, law_span, nulled_offset, stage_response, step_faults)
 from nukiva.ngspice_session import FAILURE_PATTERN, SessionError
-from nukiva.trim_bench import (TRIM_PINS, BenchError, TrimBench, buffer_cell, code_levels, deck_lines,
+from nukiva.trim_bench import (TRIM_PINS, VREF_V, BenchError, TrimBench, buffer_cell, code_levels, deck_lines,
                                parse_environment, parse_number)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -127,10 +127,13 @@ def bias_lines():
     ]
 
 
-def code_commands(code, vdd, imbalance):
-    commands = [f"alter v{pin}_source dc = {level:.6g}" for pin, level in code_levels(code, vdd).items()]
-    commands += [f"alter vimbalance_p dc = {imbalance / 2:.12g}", f"alter vimbalance_n dc = {-imbalance / 2:.12g}"]
-    return commands
+def pin_commands(code, vdd):
+    return [f"alter v{pin}_source dc = {level:.6g}" for pin, level in code_levels(code, vdd).items()]
+
+
+def imbalance_commands(volts):
+    """Split a bridge imbalance over the two series sources, as the trim bench does."""
+    return [f"alter vimbalance_p dc = {volts / 2:.12g}", f"alter vimbalance_n dc = {-volts / 2:.12g}"]
 
 
 # Block runs
@@ -277,7 +280,7 @@ def bit_currents(values):
 def null(bench, code, gain, guess, log):
     """Find the transistor offset at one code by readings at its null, starting from a guess."""
     offset = guess
-    for attempt in range(NULL_TRIES):
+    for _ in range(NULL_TRIES):
         bench.set_code(code)
         bench.set_imbalance(-offset)
         reading = bench.reading()
@@ -297,7 +300,7 @@ def sweep_deck(settings, codes, predictions):
     commands = []
     for code in codes:
         name = code_name(code)
-        commands += code_commands(code, settings.vdd, -predictions[code])
+        commands += pin_commands(code, settings.vdd) + imbalance_commands(-predictions[code])
         commands += ["op", f"let reading_{name} = v(out) - v(vref)", f"let supply_{name} = -i(vsupply)",
                      f"print reading_{name} supply_{name}"]
     return lines + control(commands)
@@ -325,10 +328,11 @@ def model_circuit(title, card, vdd):
         card,
         f"vsupply vdd 0 dc {vdd:.6g}",
         "vground vss 0 dc 0",
-        "vreference vref 0 dc 0.6",
+        f"vreference vref 0 dc {VREF_V}",
         "vpd_source pd 0 dc 0",
-        f"vimbalance_p inp 0 dc {VCM_V}",
-        f"vimbalance_n inn 0 dc {VCM_V}",
+        f"vcommon common 0 dc {VCM_V}",
+        "vimbalance_p inp common dc 0",
+        "vimbalance_n inn common dc 0",
     ]
     lines += [f"v{pin}_source {pin} 0 dc 0" for pin in TRIM_PINS]
     lines += [f"nmacro vdd vss inp inn vref out pd {' '.join(TRIM_PINS)} nukiva_model", "cload out vss 2p"]
@@ -339,18 +343,13 @@ def model_deck(settings, card, osdi, predictions):
     """The Verilog-A model at every code, read at the same predicted nulls."""
     lines = model_circuit("Nukiva model bench: Verilog-A model", card, settings.vdd)
 
-    # The bridge's common mode stays at VCM_V, so the imbalance is split about it
     commands = [f"pre_osdi {osdi}"]
     for label, imbalance in (("plus", 1e-3), ("minus", -1e-3)):
-        commands += [f"alter vimbalance_p dc = {VCM_V + imbalance / 2:.12g}",
-                     f"alter vimbalance_n dc = {VCM_V - imbalance / 2:.12g}",
-                     "op", f"let gain_{label} = v(out) - v(vref)", f"print gain_{label}"]
+        commands += imbalance_commands(imbalance) + ["op", f"let gain_{label} = v(out) - v(vref)", f"print gain_{label}"]
     for code in CODES:
         name = code_name(code)
-        commands += [f"alter v{pin}_source dc = {level:.6g}" for pin, level in code_levels(code, settings.vdd).items()]
-        commands += [f"alter vimbalance_p dc = {VCM_V - predictions[code] / 2:.12g}",
-                     f"alter vimbalance_n dc = {VCM_V + predictions[code] / 2:.12g}",
-                     "op", f"let model_{name} = v(out) - v(vref)", f"print model_{name}"]
+        commands += pin_commands(code, settings.vdd) + imbalance_commands(-predictions[code])
+        commands += ["op", f"let model_{name} = v(out) - v(vref)", f"print model_{name}"]
     return lines + control(commands)
 
 

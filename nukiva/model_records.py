@@ -10,15 +10,12 @@ from pathlib import Path
 import numpy
 
 from nukiva.model import CODES, MAGNITUDE_BITS, ModelError, TrimLaw, finite
-from nukiva.model_bench import (ROOT, VCM_V, Batch, bit_currents, dac_deck, model_circuit, null, open_macro,
-                                prepare, printed_values)
+from nukiva.model_bench import (ROOT, Batch, bit_currents, dac_deck, imbalance_commands, model_circuit, null,
+                                open_macro, pin_commands, prepare, printed_values)
 from nukiva.ngspice_session import Session, SessionError
 from nukiva.trim import TrimError, trim
-from nukiva.trim_bench import BenchError, code_levels, parse_environment
+from nukiva.trim_bench import LSB_V, NOMINAL_GAIN, VREF_V, BenchError, parse_environment
 
-VREF_V = 0.6
-LSB_V = 70e-6
-NOMINAL_GAIN = 100.0
 TRIMMED_LIMIT_V = 60e-6
 CONVERGED_GOAL_PCT = 99.0
 SPAN_V = 3e-3
@@ -138,13 +135,13 @@ class ModelSession:
             self.session.command(f"altermod {self.name} {key} = {value:.12g}")
 
     def set_input(self, volts):
-        self.session.command(f"alter vimbalance_p dc = {VCM_V + volts / 2:.12g}")
-        self.session.command(f"alter vimbalance_n dc = {VCM_V - volts / 2:.12g}")
+        for command in imbalance_commands(volts):
+            self.session.command(command)
 
     def read(self, code):
         if code != self.code:
-            for pin, level in code_levels(code, self.vdd).items():
-                self.session.command(f"alter v{pin}_source dc = {level:.6g}")
+            for command in pin_commands(code, self.vdd):
+                self.session.command(command)
             self.code = code
         self.session.operating_point()
         reading = self.session.value("v(out)") - self.session.value("v(vref)")
