@@ -111,7 +111,7 @@ Results
 
 You can rely on the figures below at the three sign-off corners. Every
 one comes from ``.ci/run`` on a clean clone of commit
-871da84 with an empty HOME, on 2026-12-26 (22.1 minutes on 8 cores).
+7cb8d29 with an empty HOME, on 2026-12-26 (22.2 minutes on 8 cores).
 It ran ``signoff run signoff/nukiva.toml`` (SIGNOFF PASS) and
 ``signoff run signoff/input_stage.toml`` (SIGNOFF PASS). The schematic
 figures of the gain, bandwidth and loop rows, which stand beside them in

@@ -29,7 +29,7 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
 
 ## Results
 
-A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench is the exception: it builds its own macro netlist from the schematic input stage, so the trimmed offset, its drift and the untrimmed sigma are schematic figures. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from `.ci/run` on a clean clone of commit 871da84 beside the shared lock, with an empty HOME, on 2026-12-26: exit 0 in 22.1 minutes on 8 cores, SIGNOFF PASS for both the input stage and the macro, the lock check passed, and the three planted faults of the macro and the layout fault of the input stage caught. The earlier clean-clone run on commit 257eb67 (23.6 minutes) and the working-tree run of the same day gave the same figures. The commit after 871da84 changes only this README and the datasheet, to name the run. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. For gain, bandwidth and the loops, the schematic figure of the same design (`signoff sim signoff/nukiva.toml BENCH --schematic`, 2026-12-26, commit f6671ba's design) stands beside the extracted one.
+A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench is the exception: it builds its own macro netlist from the schematic input stage, so the trimmed offset, its drift and the untrimmed sigma are schematic figures. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from `.ci/run` on a clean clone of commit 7cb8d29 beside the shared lock, with an empty HOME, on 2026-12-26: exit 0 in 22.2 minutes on 8 cores, SIGNOFF PASS for both the input stage and the macro, the lock check passed, and the three planted faults of the macro and the layout fault of the input stage caught. The earlier clean-clone runs on commits 257eb67, 871da84 and 12bf8df (21.8 to 23.6 minutes) and the working-tree run of the same day gave the same figures. The commit after 7cb8d29 changes only this README and the datasheet, to name the run. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. For gain, bandwidth and the loops, the schematic figure of the same design (`signoff sim signoff/nukiva.toml BENCH --schematic`, 2026-12-26, commit f6671ba's design) stands beside the extracted one.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
