@@ -17,10 +17,13 @@ xm2c vbp vn rs vss sg13_lv_nmos w=2u l=2u
 xm2d vbp vn rs vss sg13_lv_nmos w=2u l=2u
 
 * Degenerate the wide side
-xr1 rs r1 vss rhigh w=0.5u l=17u                    $ four equal segments, about 200 kOhm in all, set for 0.25 uA at tt
-xr2 r1 r2 vss rhigh w=0.5u l=17u
-xr3 r2 r3 vss rhigh w=0.5u l=17u
-xr4 r3 rb vss rhigh w=0.5u l=17u
+* rppd alone, because its +170 ppm/K leaves the current PTAT and gm flat over temperature,
+* where rhigh's -2300 ppm/K made the current rise 1.9 times from tt to fast. Adding rhigh to
+* cancel the +170 ppm/K would move both ends the wrong way and bring its 25 % corner spread.
+xr1 rs r1 vss rppd w=0.5u l=114u                     $ four equal segments, about 234 kOhm in all, set for 0.25 uA at tt
+xr2 r1 r2 vss rppd w=0.5u l=114u
+xr3 r2 r3 vss rppd w=0.5u l=114u
+xr4 r3 rb vss rppd w=0.5u l=114u
 
 * Replicate the tail cascode for vbpc
 * xpt1 and xpt2 run in triode under the low gate vbpc, and their drop sets the source-drain
