@@ -48,6 +48,7 @@ xb0 trim0 c0 vddio vss sg13g2_buf_1
 .ends pin_drivers
 
 * Macro around its input stage
+* A3 and its output top-up repeat spice/difference_stage.spice.
 * A3's output comes out apart from the quad's out node (outa), so that a
 * bench can break the difference stage's loop between them.
 .subckt macro_rest vdd vss vref outa out pd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vbpc trim_up trim_down o1 o2
@@ -55,6 +56,8 @@ xbias vdd vss pd vbp vbpc bias
 xdecoder trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 pd sign mag6 mag5 mag4 mag3 mag2 mag1 mag0 vdd vss trim_decoder
 xdac vdd vss vbp pd sign mag6 mag5 mag4 mag3 mag2 mag1 mag0 trim_up trim_down trim_dac
 xa3 vdd vss pos neg outa vbp vss ld3 lo3 ota
+xtopup1 outa vbp vdd vdd sg13_lv_pmos w=2u l=5u
+xtopup2 outa vbp vdd vdd sg13_lv_pmos w=2u l=5u
 xquad vss o1 o2 vref pos neg out difference_network
 .ends macro_rest
 

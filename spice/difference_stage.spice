@@ -6,6 +6,13 @@
 * because the 0.4 V input common mode leaves no room for it at the slow corner.
 xa3 vdd vss pos neg out vbp vss ld3 lo3 ota
 
+* A3's output top-up
+* At out = 0.9 V the quad takes current from A3's output and its load units
+* lose current to their short drain-source voltage, so A3's M6 runs 0.5 uA
+* below A1's and fo sinks onto its load cascode. Two more units restore it.
+xtopup1 out vbp vdd vdd sg13_lv_pmos w=2u l=5u            $ bias current unit
+xtopup2 out vbp vdd vdd sg13_lv_pmos w=2u l=5u            $ bias current unit
+
 * A3's estimated wire loads
 * The ota cell carries none, because A1 and A2 are drawn. A3's tail and fo
 * nets are inside the cell and get none (25 fF beside the 1.45 pF Miller

@@ -12,13 +12,14 @@ xtc tail vbpc tc vdd sg13_lv_pmos w=8u l=1u   $ cascode: tail resistance above 0
 * The well is tied to the tail so that Cgs and Cgb follow the common mode. A
 * well at vdd lifts the tail 0.1 V at fast, but the body effect then moves the
 * pair's slope factor with the common mode and costs CMRR at full trim code.
-* Each device carries a wide cascode on its own gate, which holds its drain
-* about 0.12 V below the tail, so xm1 and xm2 stay saturated. Under common mode
-* the pair's drains then stay still, and the unequal pair currents of a large
-* trim code do not turn into a differential error.
-xm1a m1d inp tail tail sg13_lv_pmos w=35u l=10u ng=5  $ half of a 700 um2 device at L = 10 um (sizer: gm/ID 25, gm/gds 946), drawn in a cross-coupled quad
+* Each device is the bottom of a self-cascode whose top half, 28 times as
+* wide, shares its gate. The bottom half runs in triode about 0.12 V below
+* the tail, as a composite's bottom device does, and the top half holds the
+* drain, so under common mode the pair's currents stay still and the unequal
+* currents of a large trim code do not turn into a differential error.
+xm1a m1d inp tail tail sg13_lv_pmos w=35u l=10u ng=5  $ half of a 700 um2 bottom device at L = 10 um (sizer: gm/ID 25), in triode under xm1ca, drawn in a cross-coupled quad
 xm1b m1d inp tail tail sg13_lv_pmos w=35u l=10u ng=5
-xm1ca fo inp m1d tail sg13_lv_pmos w=100u l=1u ng=10  $ W/L 28 times xm1 for a 0.12 V drain-source voltage below it
+xm1ca fo inp m1d tail sg13_lv_pmos w=100u l=1u ng=10  $ top half, W/L 28 times xm1 for a 0.12 V drain-source voltage below it
 xm1cb fo inp m1d tail sg13_lv_pmos w=100u l=1u ng=10
 xm2a m2d inn tail tail sg13_lv_pmos w=35u l=10u ng=5  $ matched to xm1a
 xm2b m2d inn tail tail sg13_lv_pmos w=35u l=10u ng=5
@@ -28,24 +29,24 @@ xm2cb ld inn m2d tail sg13_lv_pmos w=100u l=1u ng=10
 * Mirror load in weak inversion
 * The diode side has no cascode, so ld sits one load Vgs above ground. The
 * output side's cascode takes its gate from a half-current replica, so lo sits
-* about 14 mV below ld, which shares the small room under fo at fast between
+* 5 to 10 mV below ld, which shares the small room under fo at fast between
 * the load and its cascode. The trim DAC injects at ld and lo.
 xm3a ld ld vss vss sg13_lv_nmos w=15u l=30u ng=3     $ half of 900 um2 for flicker, W/L 1 keeps ld above vdss at fast and lo low at slow
 xm3b ld ld vss vss sg13_lv_nmos w=15u l=30u ng=3
 xm4a lo ld vss vss sg13_lv_nmos w=15u l=30u ng=3     $ matched to xm3a
 xm4b lo ld vss vss sg13_lv_nmos w=15u l=30u ng=3
-xm4c fo vcn lo vss sg13_lv_nmos w=40u l=5u ng=4      $ wide for a low vdsat
+xm4c fo vcn lo vss sg13_lv_nmos w=10u l=5u ng=4      $ W/L 2, dense enough that its Vgs lifts the replica diode xrc above its own vdss at fast
 
 * Cascode gate from a half-current replica
-* Every replica finger matches a load finger in width, because the kit's
+* Every replica finger matches its device's finger width, because the kit's
 * threshold moves with finger width: 20 um single fingers against 10 um ones
 * put lo 20 mV above ld.
 xr0 vcn vbp vdd vdd sg13_lv_pmos w=2u l=5u           $ one bias unit, half the current of a load side
-xrc vcn vcn rs vss sg13_lv_nmos w=30u l=5u ng=3      $ three xm4c fingers at half the current: Vgs lower by n kT/q ln 1.5, so lo sits 14 mV below ld
+xrc vcn vcn rs vss sg13_lv_nmos w=7.5u l=6u ng=3      $ xm4c fingers at 0.8 of its current density, so lo sits a little below ld
 xrs rs rs vss vss sg13_lv_nmos w=15u l=30u ng=3      $ half of a load device
 
 * Second stage, 2.0 uA
-xm6 out fo vss vss sg13_lv_nmos w=6u l=7.5u  $ fo near 0.28 V at every corner, so the pair cascodes keep 45 mV at fast
+xm6 out fo vss vss sg13_lv_nmos w=5.5u l=7.5u  $ fo as high as CMRR at full trim code allows: a narrower M6 squeezes the pair cascodes at fast
 xl1 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
 xl2 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
 xl3 out vbp vdd vdd sg13_lv_pmos w=2u l=5u    $ bias current unit
