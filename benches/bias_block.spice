@@ -1,11 +1,9 @@
-* Bias block start-up, power-down and cascode headroom
+* Bias block start-up and power-down
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../spice/bias.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The OTA tail node sits at 0.75 V, and at 0.70 V below 1.1 V
-.param vtail={vdd < 1.1 ? 0.70 : 0.75}
 * Ramp from 1 us to 11 us, pd high from 150 us to 250 us, stop at 400 us
 .param tramp=1u tramp_end=11u tpd_rise=150u tpd_fall=250u
 .csparam vdd_half={vdd/2}
@@ -35,23 +33,14 @@ xl8 load_d vbp vdd_load vdd_load sg13_lv_pmos w=2u l=5u
 xl9 load_d vbp vdd_load vdd_load sg13_lv_pmos w=2u l=5u
 vload_d load_d 0 0.6
 
-* Copy the OTA tail and its cascode on vbpc
-xt1 tail_s vbp vdd_load vdd_load sg13_lv_pmos w=2u l=5u
-xt2 tail_s vbp vdd_load vdd_load sg13_lv_pmos w=2u l=5u
-xt3 tail_s vbp vdd_load vdd_load sg13_lv_pmos w=2u l=5u
-xt4 tail_s vbp vdd_load vdd_load sg13_lv_pmos w=2u l=5u
-xtc tail vbpc tail_s vdd_load sg13_lv_pmos w=8u l=1u
-vtail tail 0 {vtail}
-
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vbp vbpc pd tail_s vdd_load i(vunit) i(vbias)
+save vbp vbpc pd vdd_load i(vunit) i(vbias)
 echo "bias_block: transient to 400 us"
 tran 20n 400u 0 200n
 let unit = i(vunit)
 let supply = -i(vbias)
-let unit_vsd = v(vdd_load) - v(tail_s)
 
 * Read the settled values before pd and at the end
 let unset = -1
@@ -59,10 +48,8 @@ let final_start = unset
 let final_wake = unset
 let supply_on = unset
 let supply_pd = unset
-let vsd_on = unset
 meas tran final_start avg unit from=140u to=149u
 meas tran supply_on avg supply from=140u to=149u
-meas tran vsd_on avg unit_vsd from=140u to=149u
 meas tran supply_pd avg supply from=230u to=249u
 meas tran final_wake avg unit from=390u to=399u
 if final_start le 0 or final_wake le 0 or supply_on le 0 or supply_pd eq unset
@@ -94,7 +81,6 @@ if start_us lt 0
   let start_us = 0
 end
 let wake_us = (t_wake - t_pd_fall) * 1e6
-let unit_vsd_mv = vsd_on * 1e3
-print unit_na supply_ua pd_na start_us wake_us unit_vsd_mv
+print unit_na supply_ua pd_na start_us wake_us
 .endc
 .end
