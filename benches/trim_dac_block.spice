@@ -1,7 +1,9 @@
-* Trim DAC linearity, range and leakage
+* Trim DAC linearity, range and leakage into A1's load
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../spice/bias.spice
+.include ../spice/ota.spice
 .include ../spice/trim_dac.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -13,32 +15,26 @@ rpd pd_in pd_a 1k
 xbufpd pd pd_a vdd 0 sg13g2_buf_1
 xbias vdd 0 pd vbp vbpc bias
 
-* Count the magnitude down from 127 to 0, one code every 5 us from 20 us
-* Before 20 us the code is -127, so that lo can be read first.
-vsign sign_in 0 pwl(0 {vdd} 19.98u {vdd} 20u 0)
-rsign sign_in sign_a 1k
-xbufsign sign sign_a vdd 0 sg13g2_buf_1
-vmag6 mag6_in 0 pulse({vdd} 0 340u 20n 20n 319.98u 640u)
-vmag5 mag5_in 0 pulse({vdd} 0 180u 20n 20n 159.98u 320u)
-vmag4 mag4_in 0 pulse({vdd} 0 100u 20n 20n 79.98u 160u)
-vmag3 mag3_in 0 pulse({vdd} 0 60u 20n 20n 39.98u 80u)
-vmag2 mag2_in 0 pulse({vdd} 0 40u 20n 20n 19.98u 40u)
-vmag1 mag1_in 0 pulse({vdd} 0 30u 20n 20n 9.98u 20u)
-vmag0 mag0_in 0 pulse({vdd} 0 25u 20n 20n 4.98u 10u)
-rmag6 mag6_in mag6_a 1k
-rmag5 mag5_in mag5_a 1k
-rmag4 mag4_in mag4_a 1k
-rmag3 mag3_in mag3_a 1k
-rmag2 mag2_in mag2_a 1k
-rmag1 mag1_in mag1_a 1k
-rmag0 mag0_in mag0_a 1k
-xbuf6 mag6 mag6_a vdd 0 sg13g2_buf_1
-xbuf5 mag5 mag5_a vdd 0 sg13g2_buf_1
-xbuf4 mag4 mag4_a vdd 0 sg13g2_buf_1
-xbuf3 mag3 mag3_a vdd 0 sg13g2_buf_1
-xbuf2 mag2 mag2_a vdd 0 sg13g2_buf_1
-xbuf1 mag1 mag1_a vdd 0 sg13g2_buf_1
-xbuf0 mag0 mag0_a vdd 0 sg13g2_buf_1
+* Count the code down from +127 to -127, one code every 5 us
+* A 7-bit down counter holds 127 until 25 us and then steps every 5 us. Its
+* bits are XORed with the sign, which rises at 660 us, so the DAC sees +127 to
+* +0 and then -0 to -127, and every step moves one code. Ideal sources drive
+* the pins, because kit gates at every code doubled the run time.
+vsign sign 0 pwl(0 0 659.98u 0 660u {vdd})
+vcount6 count6 0 pulse({vdd} 0 340u 20n 20n 319.98u 640u)
+vcount5 count5 0 pulse({vdd} 0 180u 20n 20n 159.98u 320u)
+vcount4 count4 0 pulse({vdd} 0 100u 20n 20n 79.98u 160u)
+vcount3 count3 0 pulse({vdd} 0 60u 20n 20n 39.98u 80u)
+vcount2 count2 0 pulse({vdd} 0 40u 20n 20n 19.98u 40u)
+vcount1 count1 0 pulse({vdd} 0 30u 20n 20n 9.98u 20u)
+vcount0 count0 0 pulse({vdd} 0 25u 20n 20n 4.98u 10u)
+bmag6 mag6 0 v = v(count6) + v(sign) - 2 * v(count6) * v(sign) / {vdd}
+bmag5 mag5 0 v = v(count5) + v(sign) - 2 * v(count5) * v(sign) / {vdd}
+bmag4 mag4 0 v = v(count4) + v(sign) - 2 * v(count4) * v(sign) / {vdd}
+bmag3 mag3 0 v = v(count3) + v(sign) - 2 * v(count3) * v(sign) / {vdd}
+bmag2 mag2 0 v = v(count2) + v(sign) - 2 * v(count2) * v(sign) / {vdd}
+bmag1 mag1 0 v = v(count1) + v(sign) - 2 * v(count1) * v(sign) / {vdd}
+bmag0 mag0 0 v = v(count0) + v(sign) - 2 * v(count0) * v(sign) / {vdd}
 
 * DAC on its own supply, with ammeters on ld and lo
 vsupply vdd vdd_dac 0
@@ -46,57 +42,119 @@ xdac vdd_dac 0 vbp pd sign mag6 mag5 mag4 mag3 mag2 mag1 mag0 ld_pin lo_pin trim
 vld ld_pin ld 0
 vlo lo_pin lo 0
 
-* Stand in for the A1 load pair, 0.5 uA into each diode
-xldp1 ld vbp vdd vdd sg13_lv_pmos w=2u l=5u
-xldp2 ld vbp vdd vdd sg13_lv_pmos w=2u l=5u
-xldn ld ld 0 0 sg13_lv_nmos w=10u l=40u
-xlop1 lo vbp vdd vdd sg13_lv_pmos w=2u l=5u
-xlop2 lo vbp vdd vdd sg13_lv_pmos w=2u l=5u
-xlon lo lo 0 0 sg13_lv_nmos w=10u l=40u
+* Copy of A1 at the bridge's common mode
+* The loop holds the output on the inverting input at DC, as the nulled macro
+* holds A1's, so the pair takes up the injected current as it does there. The
+* OTA is not stable as a plain follower, so the feedback falls to a tenth
+* above 50 kHz through an ideal buffer and a lag-lead network.
+vcm cm 0 0.3
+xload vdd 0 cm a1_inn a1_out vbp vbpc ld lo ota
+ebuffer a1_copy cm a1_out cm 1
+rtop a1_copy a1_inn 90k
+rbottom a1_inn lag 10k
+clag lag cm 318p
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vld) i(vlo) i(vsupply)
-echo "trim_dac_block: stepping 128 codes"
-tran 5u 659u 19u 0.2u
+save i(vld) i(vlo) i(vsupply) ld lo a1_out xdac.active xdac.dump
++ xdac.tap0 xdac.tap1 xdac.tap2 xdac.tap3 xdac.tap4 xdac.tap5 xdac.tap6
++ @n.xdac.xterm.nsg13_lv_pmos[vds] @n.xdac.xterm.nsg13_lv_pmos[vdss]
+foreach leg xleg0a xleg0d xleg1a xleg1d xleg2a xleg2d xleg3a xleg3d xleg4a xleg4d xleg5a xleg5d xleg6a xleg6d
+  save @n.xdac.{$leg}.nsg13_lv_pmos[vds] @n.xdac.{$leg}.nsg13_lv_pmos[vdss]
+end
+echo "trim_dac_block: stepping 256 codes"
+tran 5u 1299u 24u 0.2u
 
-* Sample 80 % into each code: index 0 is -127, index m is +(128 - m)
+* Sample 80 % into each code
+* Index m is +(127 - m) for m up to 127, and -(m - 128) from 128 on.
 linearize
 let into_ld = i(vld)
 let into_lo = i(vlo)
 let supply = i(vsupply)
-if length(into_ld) ne 129
-  echo "trim_dac_block: expected 129 samples"
+if length(into_ld) ne 256
+  echo "trim_dac_block: expected 256 samples"
   quit 1
 end
 
-let zero_ld = into_ld[128]
+* Take full scale and LSB on each side
+let zero_ld = into_ld[127]
 let zero_lo = into_lo[128]
-let fullscale = into_ld[1] - zero_ld
-let negative = into_lo[0] - zero_lo
+let fullscale = into_ld[0] - zero_ld
+let negative = into_lo[255] - zero_lo
 let lsb = fullscale / 127
-if lsb le 0
+let lsb_negative = negative / 127
+if lsb le 0 or lsb_negative le 0
   echo "trim_dac_block: full scale is not positive"
   quit 1
 end
 
-* Take every one-code step, from code 0 up to 127
-let steps = into_ld[1,127] - into_ld[2,128]
-let dnl = abs(steps / lsb - 1)
-let step_min_lsb = vecmin(steps) / lsb
-let step_max_lsb = vecmax(steps) / lsb
+* Take every one-code step away from zero
+* steps_up[j] is the step into +(127 - j), steps_down[j] the step into -(j + 1).
+let steps_up = (into_ld[0,126] - into_ld[1,127]) / lsb
+let steps_down = (into_lo[129,255] - into_lo[128,254]) / lsb_negative
+let dnl_up = vecmax(abs(steps_up - 1))
+let dnl_down = vecmax(abs(steps_down - 1))
+let dnl_max_lsb = max(dnl_up, dnl_down)
+let step_min_lsb = min(vecmin(steps_up), vecmin(steps_down))
+let step_max_lsb = max(vecmax(steps_up), vecmax(steps_down))
+
+* Read the carries as signed steps
+let carry_32_lsb = steps_up[95]
+let carry_64_lsb = steps_up[63]
+let carry_minus_32_lsb = steps_down[31]
+let carry_minus_64_lsb = steps_down[63]
 
 let fullscale_na = fullscale * 1e9
 let negative_na = negative * 1e9
 let lsb_na = lsb * 1e9
-let dnl_max_lsb = vecmax(dnl)
 let supply_ua = vecmax(supply) * 1e6
-let leak_pa = abs(zero_ld) * 1e12
-if abs(zero_lo) gt abs(zero_ld)
-  let leak_pa = abs(zero_lo) * 1e12
+let leak_pa = 1e12 * max(max(abs(zero_ld), abs(into_lo[127])), max(abs(zero_lo), abs(into_ld[128])))
+
+* Take the saturation margin of the terminating device and every conducting leg
+* A leg that is off is given 1 V of margin, so that only conducting legs count.
+let term_margin = @n.xdac.xterm.nsg13_lv_pmos[vds] - @n.xdac.xterm.nsg13_lv_pmos[vdss]
+let magnitude = abs(vector(256) - 127.5) - 0.5
+let leg_margin = 1
+foreach bit 0 1 2 3 4 5 6
+  let weight = 2 ^ $bit
+  let bit_set = floor(magnitude / weight) - 2 * floor(magnitude / (2 * weight))
+  let active_margin = @n.xdac.xleg{$bit}a.nsg13_lv_pmos[vds] - @n.xdac.xleg{$bit}a.nsg13_lv_pmos[vdss] + 1 - bit_set
+  let dump_margin = @n.xdac.xleg{$bit}d.nsg13_lv_pmos[vds] - @n.xdac.xleg{$bit}d.nsg13_lv_pmos[vdss] + bit_set
+  let leg_margin = min(leg_margin, min(vecmin(active_margin), vecmin(dump_margin)))
 end
+
+* Report the nodes at the codes that the macro comparison uses
+foreach sample 127 63 192 0 255
+  let code = magnitude[$sample]
+  if $sample gt 127
+    let code = -code
+  end
+  let node_ld = v(ld)[$sample]
+  let node_lo = v(lo)[$sample]
+  let node_out = v(a1_out)[$sample]
+  let node_active = v(xdac.active)[$sample]
+  let node_dump = v(xdac.dump)[$sample]
+  let node_margin = term_margin[$sample]
+  echo "code $&code: ld $&node_ld lo $&node_lo out $&node_out active $&node_active dump $&node_dump, xterm vds - vdss $&node_margin V"
+  let tap0 = v(xdac.tap0)[$sample]
+  let tap1 = v(xdac.tap1)[$sample]
+  let tap2 = v(xdac.tap2)[$sample]
+  let tap3 = v(xdac.tap3)[$sample]
+  let tap4 = v(xdac.tap4)[$sample]
+  let tap5 = v(xdac.tap5)[$sample]
+  let tap6 = v(xdac.tap6)[$sample]
+  echo "code $&code: taps 0 to 6 at $&tap0 $&tap1 $&tap2 $&tap3 $&tap4 $&tap5 $&tap6 V"
+end
+let ld_mv = 1000 * v(ld)[127]
+let lo_mv = 1000 * v(lo)[127]
+let dump_above_active_mv = 1000 * vecmax(v(xdac.dump) - v(xdac.active))
+let term_margin_mv = 1000 * vecmin(term_margin)
+let leg_margin_mv = 1000 * leg_margin
+
+print carry_32_lsb carry_64_lsb carry_minus_32_lsb carry_minus_64_lsb
 print step_min_lsb step_max_lsb
 print fullscale_na negative_na lsb_na dnl_max_lsb supply_ua leak_pa
+print ld_mv lo_mv dump_above_active_mv term_margin_mv leg_margin_mv
 .endc
 .end
