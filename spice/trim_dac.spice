@@ -98,13 +98,13 @@ xsignup up sign_b active vss sg13_lv_nmos w=0.15u l=0.13u   $ NMOS, because a PM
 xsigndown down sign active vss sg13_lv_nmos w=0.15u l=0.13u   $ as xsignup
 
 * Hold the dump node near the load nodes
-* A standing 83 nA plus the dumped current sets the diode to the ld voltage at mid code, where the
-* MSB carry is most sensitive to a drain step.
+* A standing 83 nA plus the dumped current sets the diode to the ld voltage at mid code. A dump line
+* held higher leaves the terminating device and the dumped legs short of vdss at fast.
 xholden hold_s pd vdd vdd sg13_lv_pmos w=1u l=0.3u    $ breaks the hold path while pd is high
 xhold0 hold0 vbp hold_s vdd sg13_lv_pmos w=2u l=5u     $ stack of three units, a third of the unit current
 xhold1 hold1 vbp hold0 vdd sg13_lv_pmos w=2u l=5u
 xhold2 dump vbp hold1 vdd sg13_lv_pmos w=2u l=5u
-xdumpn dump dump vss vss sg13_lv_nmos w=3.5u l=40u    $ narrow for its raised threshold, about 0.25 V at 137 nA like ld at 553 nA
+xdumpn dump dump vss vss sg13_lv_nmos w=10u l=38u ng=2  $ 5 um fingers as in A1's load, W/L 0.26 of the load's as 138 nA is of ld's 528 nA at mid code
 
 * Add wire loads
 cw_active active vss 5f                               $ 50 um of Metal1 at 0.1 fF/um
