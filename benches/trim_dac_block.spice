@@ -45,8 +45,8 @@ vlo lo_pin lo 0
 * Copy of A1 at the bridge's common mode
 * The loop holds the output on the inverting input at DC, as the nulled macro
 * holds A1's, so the pair takes up the injected current as it does there. The
-* OTA is not stable as a plain follower, so the feedback falls to a tenth
-* above 50 kHz through an ideal buffer and a lag-lead network.
+* OTA rings as a plain follower with nothing on its output, so the feedback
+* falls to a tenth above 50 kHz through an ideal buffer and a lag-lead network.
 vcm cm 0 0.3
 xload vdd 0 cm a1_inn a1_out vbp vbpc ld lo ota
 ebuffer a1_copy cm a1_out cm 1
