@@ -273,9 +273,10 @@ Top carry short in the M-2M ladder (open)
    carries). The DNL row still holds (0.56 LSB at tt in the sign-off run
    on commit b58e2e9), but with mismatch
    the top carry is the first step to approach zero.
-   *Cause.* Not the line voltages (the active and dump lines sit within
-   1.4 mV of each other across the carry) nor the reference's output
-   resistance. In the kit's model a saturated one-device leg and the
+   *Cause.* Not the line voltages nor the reference's output resistance.
+   With a copy of A1 as the block bench's load, a dump line 60 mV above
+   the active line at mid code and one 3 mV below it give top carries of
+   0.47 and 0.51 LSB at tt. In the kit's model a saturated one-device leg and the
    series path behind it do not act as equal units: each leg takes
    49.74 % of its tap instead of 50 %, and the top carry multiplies that
    shortfall by the bit weight.
@@ -288,7 +289,11 @@ Top carry short in the M-2M ladder (open)
    units of four times the area (W = 1.2 um, 24 um over 8 um) gave top
    carries of 1.18 to 2.06 LSB.
    *Fix.* None in the committed 7-stage ladder yet. The two-device unit
-   goes with the DAC's next rework.
+   goes with the DAC's next rework. On the block bench with A1's copy and
+   the dump diode of the note "DAC block bench on a stand-in load", the
+   step across +63/+64 is 0.51, 0.58 and 0.46 LSB at tt, slow and fast,
+   and the step across +31/+32 is 0.79, 0.84 and 0.74 LSB. The negative
+   side is within 0.01 LSB of these.
 
 Trim DAC into A1 alone
    *Symptom.* The sign-magnitude DAC steered positive codes into A1's load
@@ -328,6 +333,39 @@ Trim DAC into A1 alone
    -127, offset at code 0 of 1.1 uV, trimmed offset 38.0 uV on the worst
    of 30 samples, and CMRR 82.4 dB at fast on the worst of 30 (scratch
    runs of the trim_range, trim and cmrr benches).
+
+DAC block bench on a stand-in load
+   *Symptom.* In the nulled macro at fast, the ladder's terminating
+   device (xterm) sat 47 mV below vdss at code 0 and 18 mV below at
+   +-64, while the DAC block bench still met its DNL row.
+   *Cause.* The block bench loaded the DAC with w=10u l=40u diodes left
+   from an older OTA, which held ld at 0.24 to 0.27 V, against 0.17 to
+   0.21 V in the macro. The dump diode (w=3.5u l=40u) had been set to
+   that ld, so in the macro the dump line sat up to 84 mV above the
+   active line at tt and 116 mV at fast, and xterm drains into it.
+   *Fix.* The bench loads the DAC with a copy of A1 on the bench's bias,
+   held as a follower at DC. Its ld, lo, active and dump lines, taps and
+   xterm margin agree with the nulled macro within 0.2 mV at codes 0,
+   +-64 and +-127 at tt, slow and fast (a scratch deck of the whole
+   macro on the schematic input stage). The dump diode is now two 5 um
+   fingers at L = 38 um, which puts the dump line at ld's voltage at mid
+   code. xterm then keeps 93, 120 and 44 mV above vdss at tt, slow and
+   fast, and the DNL is 0.49, 0.42 and 0.54 LSB, against 0.53, 0.45 and
+   0.60 LSB with the old dump diode on the same bench.
+
+A1's copy oscillated as a plain follower
+   *Symptom.* With the copy's output tied to its inverting input, the
+   stepped transient of the DAC block bench swung about 60 mV either
+   side of 0.3 V near 50 kHz and took 300 s of CPU at tt.
+   *Cause.* The ota cell's compensation counts on a load at its output.
+   As a follower with nothing on its output, a 1 mV input step at tt
+   grew into a lasting oscillation, and with 2 pF on the output the step
+   still overshot by 38 to 49 % at tt, slow and fast.
+   *Fix.* The copy's feedback runs through an ideal buffer and a lag-lead
+   network (90 kOhm, 10 kOhm and 318 pF), which is unity at DC and a
+   tenth above 50 kHz: 74 deg of phase margin at 134 kHz at tt, and 14 to
+   18 % overshoot on the same step. The bench takes 45 to 57 s of CPU at
+   a corner.
 
 Decoder and trim procedure
 --------------------------
