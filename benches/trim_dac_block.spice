@@ -4,6 +4,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../spice/bias.spice
 .include ../spice/ota.spice
+.include ../spice/input_stage.spice
 .include ../spice/trim_dac.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -18,9 +19,9 @@ xbias vdd 0 pd vbp vbpc bias
 * Count the code down from +127 to -127, one code every 5 us
 * A 7-bit down counter holds 127 until 25 us and then steps every 5 us. Its
 * bits are XORed with the sign, which rises at 660 us, so the DAC sees +127 to
-* +0 and then -0 to -127, and every step moves one code. Ideal sources drive
-* the pins, because kit gates at every code doubled the run time.
-vsign sign 0 pwl(0 0 659.98u 0 660u {vdd})
+* +0 and then -0 to -127, and every step moves one code. The counter and the
+* XOR are behavioural, and every pin is driven through 1 kOhm and a kit buffer.
+vsign sign_logic 0 pwl(0 0 659.98u 0 660u {vdd})
 vcount6 count6 0 pulse({vdd} 0 340u 20n 20n 319.98u 640u)
 vcount5 count5 0 pulse({vdd} 0 180u 20n 20n 159.98u 320u)
 vcount4 count4 0 pulse({vdd} 0 100u 20n 20n 79.98u 160u)
@@ -28,13 +29,30 @@ vcount3 count3 0 pulse({vdd} 0 60u 20n 20n 39.98u 80u)
 vcount2 count2 0 pulse({vdd} 0 40u 20n 20n 19.98u 40u)
 vcount1 count1 0 pulse({vdd} 0 30u 20n 20n 9.98u 20u)
 vcount0 count0 0 pulse({vdd} 0 25u 20n 20n 4.98u 10u)
-bmag6 mag6 0 v = v(count6) + v(sign) - 2 * v(count6) * v(sign) / {vdd}
-bmag5 mag5 0 v = v(count5) + v(sign) - 2 * v(count5) * v(sign) / {vdd}
-bmag4 mag4 0 v = v(count4) + v(sign) - 2 * v(count4) * v(sign) / {vdd}
-bmag3 mag3 0 v = v(count3) + v(sign) - 2 * v(count3) * v(sign) / {vdd}
-bmag2 mag2 0 v = v(count2) + v(sign) - 2 * v(count2) * v(sign) / {vdd}
-bmag1 mag1 0 v = v(count1) + v(sign) - 2 * v(count1) * v(sign) / {vdd}
-bmag0 mag0 0 v = v(count0) + v(sign) - 2 * v(count0) * v(sign) / {vdd}
+bmag6 mag6_logic 0 v = v(count6) + v(sign_logic) - 2 * v(count6) * v(sign_logic) / {vdd}
+bmag5 mag5_logic 0 v = v(count5) + v(sign_logic) - 2 * v(count5) * v(sign_logic) / {vdd}
+bmag4 mag4_logic 0 v = v(count4) + v(sign_logic) - 2 * v(count4) * v(sign_logic) / {vdd}
+bmag3 mag3_logic 0 v = v(count3) + v(sign_logic) - 2 * v(count3) * v(sign_logic) / {vdd}
+bmag2 mag2_logic 0 v = v(count2) + v(sign_logic) - 2 * v(count2) * v(sign_logic) / {vdd}
+bmag1 mag1_logic 0 v = v(count1) + v(sign_logic) - 2 * v(count1) * v(sign_logic) / {vdd}
+bmag0 mag0_logic 0 v = v(count0) + v(sign_logic) - 2 * v(count0) * v(sign_logic) / {vdd}
+
+rsign sign_logic sign_a 1k
+xbufsign sign sign_a vdd 0 sg13g2_buf_1
+rmag6 mag6_logic mag6_a 1k
+xbuf6 mag6 mag6_a vdd 0 sg13g2_buf_1
+rmag5 mag5_logic mag5_a 1k
+xbuf5 mag5 mag5_a vdd 0 sg13g2_buf_1
+rmag4 mag4_logic mag4_a 1k
+xbuf4 mag4 mag4_a vdd 0 sg13g2_buf_1
+rmag3 mag3_logic mag3_a 1k
+xbuf3 mag3 mag3_a vdd 0 sg13g2_buf_1
+rmag2 mag2_logic mag2_a 1k
+xbuf2 mag2 mag2_a vdd 0 sg13g2_buf_1
+rmag1 mag1_logic mag1_a 1k
+xbuf1 mag1 mag1_a vdd 0 sg13g2_buf_1
+rmag0 mag0_logic mag0_a 1k
+xbuf0 mag0 mag0_a vdd 0 sg13g2_buf_1
 
 * DAC on its own supply, with ammeters on ld and lo
 vsupply vdd vdd_dac 0
@@ -42,22 +60,21 @@ xdac vdd_dac 0 vbp pd sign mag6 mag5 mag4 mag3 mag2 mag1 mag0 ld_pin lo_pin trim
 vld ld_pin ld 0
 vlo lo_pin lo 0
 
-* Copy of A1 at the bridge's common mode
-* The loop holds the output on the inverting input at DC, as the nulled macro
-* holds A1's, so the pair takes up the injected current as it does there. The
-* OTA rings as a plain follower with nothing on its output, so the feedback
-* falls to a tenth above 50 kHz through an ideal buffer and a lag-lead network.
+* A1 and A2 with their gain network at the bridge's common mode
+* Their loops hold A1 where the nulled macro holds it, so the pair takes up
+* the injected current as it does there, and ld, lo and the DAC's lines sit
+* where they sit in the macro.
 vcm cm 0 0.3
-xload vdd 0 cm a1_inn a1_out vbp vbpc ld lo ota
-ebuffer a1_copy cm a1_out cm 1
-rtop a1_copy a1_inn 90k
-rbottom a1_inn lag 10k
-clag lag cm 318p
+rinp cm inp 2.5k
+rinn cm inn 2.5k
+xa1 vdd 0 inp fb1 o1 vbp vbpc ld lo ota
+xa2 vdd 0 inn fb2 o2 vbp vbpc ld2 lo2 ota
+xnetwork 0 o1 fb1 fb2 o2 input_network
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vld) i(vlo) i(vsupply) ld lo a1_out xdac.active xdac.dump
+save i(vld) i(vlo) i(vsupply) ld lo o1 xdac.active xdac.dump
 + xdac.tap0 xdac.tap1 xdac.tap2 xdac.tap3 xdac.tap4 xdac.tap5 xdac.tap6
 + @n.xdac.xterm.nsg13_lv_pmos[vds] @n.xdac.xterm.nsg13_lv_pmos[vdss]
 foreach leg xleg0a xleg0d xleg1a xleg1d xleg2a xleg2d xleg3a xleg3d xleg4a xleg4d xleg5a xleg5d xleg6a xleg6d
@@ -132,7 +149,7 @@ foreach sample 127 63 192 0 255
   end
   let node_ld = v(ld)[$sample]
   let node_lo = v(lo)[$sample]
-  let node_out = v(a1_out)[$sample]
+  let node_out = v(o1)[$sample]
   let node_active = v(xdac.active)[$sample]
   let node_dump = v(xdac.dump)[$sample]
   let node_margin = term_margin[$sample]
