@@ -344,7 +344,7 @@ DAC block bench on a stand-in load
    that ld, so in the macro the dump line sat up to 84 mV above the
    active line at tt and 116 mV at fast, and xterm drains into it.
    *Fix.* The bench loads the DAC with a copy of A1 on the bench's bias,
-   held as a follower at DC. Its ld, lo, active and dump lines, taps and
+   held in its loop at DC. Its ld, lo, active and dump lines, taps and
    xterm margin agree with the nulled macro within 0.2 mV at codes 0,
    +-64 and +-127 at tt, slow and fast (a scratch deck of the whole
    macro on the schematic input stage). The dump diode is now two 5 um
@@ -361,11 +361,12 @@ A1's copy oscillated as a plain follower
    As a follower with nothing on its output, a 1 mV input step at tt
    grew into a lasting oscillation, and with 2 pF on the output the step
    still overshot by 38 to 49 % at tt, slow and fast.
-   *Fix.* The copy's feedback runs through an ideal buffer and a lag-lead
-   network (90 kOhm, 10 kOhm and 318 pF), which is unity at DC and a
-   tenth above 50 kHz: 74 deg of phase margin at 134 kHz at tt, and 14 to
-   18 % overshoot on the same step. The bench takes 45 to 57 s of CPU at
-   a corner.
+   *Fix.* The copy runs in A1's own loop: A1 and A2 with the gain network
+   of the input stage, their inputs at 0.3 V through the bridge's 2.5 kOhm,
+   as in the macro. A first fix through an ideal buffer and a lag-lead
+   network settled too, but put a part in the loop that the macro does not
+   have. The bench takes about 93 s of CPU at tt with the kit buffers on the
+   code pins.
 
 Decoder and trim procedure
 --------------------------
