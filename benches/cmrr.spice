@@ -25,20 +25,19 @@ cload out 0 2p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+save v(out) v(vref) i(vdd)
 
 * Null at each code, then compare differential and common-mode gain
+* Full scale moves the null by about 9.5 mV, which sets each code's guess.
+set null_0 = 0
 foreach trim_code 0 127 -127
   alterparam code=$trim_code
   reset
-  dc vsig -20m 20m 1m
-  let supply_ua = -1e6 * i(vdd)
-  if vecmin(supply_ua) < 2
-    echo "bias did not start at code $trim_code"
-    quit 1
-  end
-  meas dc null_v when v(out)=v(vref)
-  echo "code $trim_code nulled at $&null_v V"
-  alter vsig dc=$&null_v
+  let guess = $null_0 - $trim_code * 9.5m / 127
+  set null_guess = "$&guess"
+  source $ROOT/benches/null_search.control
+  echo "code $trim_code nulled at $null_v V"
+  set null_$trim_code = $null_v
   alter vsig ac=1
   alter vcm ac=0
   ac lin 1 50 50

@@ -24,22 +24,21 @@ cload out 0 2p
 .option reltol=1e-4
 .control
 set num_threads=1
+save v(out) v(vref) i(vdd)
 
 * Null at each code, then integrate from 0.5 Hz to 1 kHz
 * The DAC and bias noise grows with the code, so every code is reported.
+* Full scale moves the null by about 9.5 mV, which sets each code's guess.
+set null_0 = 0
 foreach trim_code 0 127 -127
   alterparam code=$trim_code
   reset
-  dc vsig -20m 20m 1m
-  let supply_ua = -1e6 * i(vdd)
-  if vecmin(supply_ua) < 2
-    echo "bias did not start at code $trim_code"
-    quit 1
-  end
-  meas dc null_v when v(out)=v(vref)
-  echo "code $trim_code nulled at $&null_v V"
-  alter vsig dc=$&null_v
-  noise v(out) vsig dec 20 0.5 1k 
+  let guess = $null_0 - $trim_code * 9.5m / 127
+  set null_guess = "$&guess"
+  source $ROOT/benches/null_search.control
+  echo "code $trim_code nulled at $null_v V"
+  set null_$trim_code = $null_v
+  noise v(out) vsig dec 20 0.5 1k
   let vn_rms_uv = 1e6 * inoise_total
   print vn_rms_uv
 

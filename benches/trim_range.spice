@@ -28,18 +28,16 @@ save v(out) v(vref) i(vdd)
 
 * Null the output at each code
 * The imbalance that brings out back to vref is the offset with its sign flipped.
+* Full scale moves the null by about 9.5 mV, which sets each code's guess.
+set null_0 = 0
 foreach trim_code 0 127 -127
   alterparam code=$trim_code
   reset
-  dc vsig -20m 20m 1m
-  let supply_ua = -1e6 * i(vdd)
-  if vecmin(supply_ua) < 2
-    echo "bias did not start at code $trim_code"
-    quit 1
-  end
-  meas dc null_v when v(out)=v(vref)
-  echo "code $trim_code nulled at $&null_v V"
-  set null_$trim_code = $&null_v
+  let guess = $null_0 - $trim_code * 9.5m / 127
+  set null_guess = "$&guess"
+  source $ROOT/benches/null_search.control
+  echo "code $trim_code nulled at $null_v V"
+  set null_$trim_code = $null_v
 end
 
 * Shift from code 0, positive where a positive code moves out up
