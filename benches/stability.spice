@@ -23,6 +23,7 @@ cload out 0 2p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+save v(out) v(xloops.outa) v(xloops.o1) v(xloops.o1a) i(vdd) i(v.xloops.vtest1) i(v.xloops.vtest3)
 foreach held 0 3m -3m
   alter vsig dc=$held
   op
@@ -83,8 +84,16 @@ foreach held 0 3m -3m
     if phase_start > 90
       let loop_phase = loop_phase - 360
     end
+
+    * Read the crossover, and stop if either measure found none
+    let crossover_hz = -1
+    let crossover_phase = 1000
     meas ac crossover_hz when loop_db=0 fall=1
     meas ac crossover_phase find loop_phase when loop_db=0 fall=1
+    if (crossover_hz lt 0) or (crossover_phase gt 360)
+      echo "error: loop $loop has no crossover with the bridge held at $held"
+      quit 1
+    end
     let margin = 180 + crossover_phase
     echo "loop $loop crossover $&crossover_hz Hz"
     if $loop = 1
