@@ -24,6 +24,7 @@ cload out 0 2p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+save v(xloops.o1) v(a1_inn) i(vdd)
 op
 let supply_ua = -1e6 * i(vdd)
 echo "supply at the operating point: $&supply_ua uA"
