@@ -12,6 +12,10 @@
 * "timestep too small", at one corner or another depending on the node
 * shunt. A bench puts its own 0 V vdd and vddio sources in series with
 * these, so that i(vdd) stays the macro's supply current.
+* Run the ramp with uic, from a discharged macro: every node starts at 0 V
+* while vref and the bridge are already at their levels. With the supply at
+* 0 V the operating point is poorly defined, and at the slow corner ngspice
+* found one only by its transient fallback.
 .subckt supply_ramp ramp ramp_io
 vramp ramp 0 pwl 0 0 0.5u {vdd*0.05} 1u {vdd*0.1} 1.5u {vdd*0.15} 2u {vdd*0.2} 2.5u {vdd*0.25} 3u {vdd*0.3} 3.5u {vdd*0.35} 4u {vdd*0.4} 4.5u {vdd*0.45} 5u {vdd*0.5} 5.5u {vdd*0.55} 6u {vdd*0.6} 6.5u {vdd*0.65} 7u {vdd*0.7} 7.5u {vdd*0.75} 8u {vdd*0.8} 8.5u {vdd*0.85} 9u {vdd*0.9} 9.5u {vdd*0.95} 10u {vdd*1}
 vramp_io ramp_io 0 pwl 0 0 0.5u {vdd*0.05} 1u {vdd*0.1} 1.5u {vdd*0.15} 2u {vdd*0.2} 2.5u {vdd*0.25} 3u {vdd*0.3} 3.5u {vdd*0.35} 4u {vdd*0.4} 4.5u {vdd*0.45} 5u {vdd*0.5} 5.5u {vdd*0.55} 6u {vdd*0.6} 6.5u {vdd*0.65} 7u {vdd*0.7} 7.5u {vdd*0.75} 8u {vdd*0.8} 8.5u {vdd*0.85} 9u {vdd*0.9} 9.5u {vdd*0.95} 10u {vdd*1}

@@ -26,7 +26,9 @@ cload out 0 2p
 .control
 set num_threads=1
 save v(out) v(vref)
-tran 20u 30m 0 20u
+
+* Power up from a discharged macro
+tran 20u 30m 0 20u uic
 
 * Fit the 100 Hz component over the last two periods
 linearize v(out) v(vref)

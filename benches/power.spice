@@ -22,7 +22,9 @@ cload out 0 2p
 .control
 set num_threads=1
 save i(vdd) v(vdd)
-tran 2u 2m 0 2u
+
+* Power up from a discharged macro
+tran 2u 2m 0 2u uic
 
 * Average the supply current after start-up
 meas tran supply_a avg i(vdd) from=1m to=2m

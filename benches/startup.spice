@@ -28,7 +28,9 @@ cload out 0 2p
 .control
 set num_threads=1
 save v(out) v(vref) i(vdd)
-tran 1u 2.5m 0 1u
+
+* Power up from a discharged macro
+tran 1u 2.5m 0 1u uic
 linearize v(out) v(vref) i(vdd)
 
 * Current with pd high, after the output has discharged
