@@ -15,7 +15,7 @@ from nukiva.model import (CODE_MAX, CODE_MIN, CODES, MAGNITUDE_BITS, ModelError,
                           code_steps, finite, largest_error, law_span, nulled_offset, stage_response, step_faults)
 from nukiva.ngspice_session import FAILURE_PATTERN, SessionError
 from nukiva.trim_bench import (TRIM_PINS, VREF_V, BenchError, TrimBench, buffer_cell, code_levels, deck_lines,
-                               parse_environment, parse_number)
+                               direct_operating_point, parse_environment, parse_number)
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/difference_stage.spice", "spice/nukiva.spice"]
@@ -104,6 +104,7 @@ class Batch:
         problems = [line for line in lines + errors if FAILURE_PATTERN.search(line)]
         if status != 0 or problems:
             raise BenchError(f"{self.name}: ngspice exit {status}: " + " | ".join(problems[:3]))
+        direct_operating_point(lines + errors, self.name)
         return printed_values(lines)
 
 

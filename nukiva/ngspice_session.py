@@ -73,7 +73,6 @@ class Session:
     def __init__(self, log_path=None):
         self.output = []
         self.exited = None
-        self.transient_op = False
         self.log = open(log_path, "w") if log_path else None
         self.library = ctypes.CDLL(find_library())
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
@@ -143,7 +142,6 @@ class Session:
             raise SessionError("op failed: " + " | ".join(problems[:5]))
         if not after.startswith("op") or after == before:
             raise SessionError(f"op made no new plot (was {before!r}, now {after!r})")
-        self.transient_op = any("transient op" in line.lower() for line in lines)
         return after
 
     def value(self, name):

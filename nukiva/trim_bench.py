@@ -149,6 +149,12 @@ def sensor_temperature(volts):
     return SENSOR_TNOM + (volts / (SENSOR_A * SENSOR_OHM) - 1) / SENSOR_TC1
 
 
+def direct_operating_point(lines, where="ngspice"):
+    """Fail if ngspice reached an operating point by its transient fallback."""
+    if any("transient op" in line.lower() for line in lines):
+        raise BenchError(f"{where} reached an operating point only by ngspice's transient fallback")
+
+
 def analysis_temperature(lines):
     """Return the temperature that ngspice printed for the last analysis."""
     found = [float(match.group(1)) for line in lines for match in [ANALYSIS_TEMPERATURE.search(line)] if match]
@@ -157,9 +163,14 @@ def analysis_temperature(lines):
     return found[-1]
 
 
+def defines(netlist_text, cell):
+    """Tell whether a netlist holds the subcircuit of a cell."""
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", netlist_text, re.IGNORECASE | re.MULTILINE) is not None
+
+
 def buffer_cell(netlist_text):
     """Return the kit's sg13g2_buf_1 subcircuit unless the netlist has it."""
-    if re.search(r"^\s*\.subckt\s+sg13g2_buf_1\s", netlist_text, re.IGNORECASE | re.MULTILINE):
+    if defines(netlist_text, "sg13g2_buf_1"):
         return ""
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     for kit in (pdk_root / "ihp-sg13g2", pdk_root):
@@ -173,7 +184,11 @@ def buffer_cell(netlist_text):
 
 
 def deck_lines(settings, levels, title="Nukiva trim bench"):
-    """Return the lines of the macro bench deck, without its .end."""
+    """Return the lines of the macro bench deck, without its .end.
+
+    A level file is left out when the netlist already holds its cell, as it
+    holds the extracted input stage.
+    """
     netlist_text = settings.netlist.read_text()
     lines = [
         title,
@@ -184,6 +199,8 @@ def deck_lines(settings, levels, title="Nukiva trim bench"):
         path = Path(level) if Path(level).is_absolute() else ROOT / level
         if not path.is_file():
             raise BenchError(f"missing level file {level}")
+        if defines(netlist_text, path.stem):
+            continue
         lines.append(f".include {path}")
     lines.append(buffer_cell(netlist_text))
 
@@ -265,8 +282,7 @@ class TrimBench:
         start = len(session.output)
         session.operating_point()
         self.operating_points += 1
-        if session.transient_op:
-            print("  note: ngspice reached this operating point by a transient")
+        direct_operating_point(session.output[start:])
 
         # Check the temperature twice
         printed = analysis_temperature(session.output[start:])

@@ -1,13 +1,14 @@
 """Trim bench measurement tests"""
 
 import math
+from pathlib import Path
 
 import pytest
 
 from nukiva import trim_bench
-from nukiva.trim_bench import (BenchError, analysis_temperature, check_trim_step, code_levels,
-                               input_referred, measured_gain, parse_environment, parse_number,
-                               sensor_temperature, worst_offset)
+from nukiva.trim_bench import (BenchError, Settings, analysis_temperature, check_trim_step, code_levels,
+                               deck_lines, direct_operating_point, input_referred, measured_gain,
+                               parse_environment, parse_number, sensor_temperature, worst_offset)
 
 
 def test_code_levels_are_twos_complement():
@@ -117,3 +118,37 @@ def test_trim_step_check():
                 [(0, 0.0), (64, 0.2)], [(0, 0.01)], [(-64, 0.1)], [(0, 0.0), (64, math.nan)]):
         with pytest.raises(BenchError):
             check_trim_step(log)
+
+
+def test_operating_point_by_gmin_stepping_is_accepted():
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+             "Note: Starting dynamic gmin stepping",
+             "Note: Dynamic gmin stepping completed"]
+    assert direct_operating_point(lines) is None
+
+
+def test_operating_point_by_transient_fallback_is_refused():
+    print("checking that a transient operating point stops the bench")
+    lines = ["Warning: source stepping failed",
+             "Note: Transient op started",
+             "Note: Transient op finished successfully"]
+    with pytest.raises(BenchError, match="transient"):
+        direct_operating_point(lines)
+
+
+def test_deck_leaves_out_a_level_that_the_netlist_holds(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    netlist = tmp_path / "cells.spice"
+    buffer = ".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n"
+    settings = Settings(header=header, netlist=netlist, work=tmp_path, vdd=1.2, corner="tt", seed="")
+    levels = ["spice/input_stage.spice", "spice/nukiva.spice"]
+
+    netlist.write_text(buffer)
+    included = [line for line in deck_lines(settings, levels) if line.startswith(".include")]
+    assert [Path(line.split()[1]).name for line in included[2:]] == ["input_stage.spice", "nukiva.spice"]
+
+    print("checking that an extracted input_stage replaces the schematic one")
+    netlist.write_text(".SUBCKT input_stage vdd vss\n.ends\n" + buffer)
+    included = [line for line in deck_lines(settings, levels) if line.startswith(".include")]
+    assert [Path(line.split()[1]).name for line in included[2:]] == ["nukiva.spice"]
