@@ -335,9 +335,17 @@ def run(settings, levels):
     print(f"trim bench at corner {settings.corner or '?'}, vdd {settings.vdd:g} V, seed {settings.seed or 'none'}")
 
     # Trim at 27 C
+    # The search asks for some codes twice, and each is simulated once.
     bench.set_temperature(TRIM_TEMP)
     print(f"trimming at {TRIM_TEMP:g} C")
-    result = trim(bench.read_code, lsb_v=LSB_V, gain=NOMINAL_GAIN, vref=VREF_V, vdd=settings.vdd)
+    readings = {}
+
+    def read_once(code):
+        if code not in readings:
+            readings[code] = bench.read_code(code)
+        return readings[code]
+
+    result = trim(read_once, lsb_v=LSB_V, gain=NOMINAL_GAIN, vref=VREF_V, vdd=settings.vdd)
     print(f"trimmed code {result.code:+d} after {len(result.log)} readings")
     moved = check_trim_step(result.log)
     print(f"first magnitude step moves out by {moved * 1e3:.1f} mV")
@@ -349,10 +357,14 @@ def run(settings, levels):
     print(f"gain {gain:.3f} at code {result.code:+d}")
 
     # Hold the code over temperature
+    # The trimming temperature keeps the readings that it already has.
     offsets = {}
     for celsius in DRIFT_TEMPS:
-        bench.set_temperature(celsius)
-        offsets[celsius], drift_gain = bench.offset(result.code)
+        if celsius == TRIM_TEMP:
+            offsets[celsius], drift_gain = trimmed, gain
+        else:
+            bench.set_temperature(celsius)
+            offsets[celsius], drift_gain = bench.offset(result.code)
         print(f"at {celsius:g} C: offset {offsets[celsius] * 1e6:+.2f} uV, gain {drift_gain:.3f}")
     worst_temperature, worst = worst_offset(offsets)
     print(f"largest offset at {worst_temperature:g} C after {bench.operating_points} operating points")
