@@ -30,6 +30,7 @@ tran 2u 2m 0 2u uic
 meas tran supply_a avg i(vdd) from=1m to=2m
 meas tran supply_v avg v(vdd) from=1m to=2m
 let power_uw = -1e6 * supply_v * supply_a
-print power_uw
+let supply_ua = -1e6 * supply_a
+print power_uw supply_ua
 .endc
 .end
