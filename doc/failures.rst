@@ -209,6 +209,89 @@ Phase margin read on the wrong branch
    *Fix.* A phase that starts above +90 deg is moved down by 360 deg
    before the margin is read.
 
+Margins at both ends of the bias spread
+---------------------------------------
+
+Bias current spread over the corners
+   *Symptom.* The bias unit current was 0.151, 0.252 and 0.468 uA at
+   slow, tt and fast (3.1 times), and the supply current 6.45, 10.5 and
+   19.6 uA, about 26 uW at fast (sign-off run on commit f57b1ae). The thin
+   figures sat at the two ends: trim range and bandwidth at slow, CMRR,
+   power-down current and the first-stage margin at fast.
+   *Cause.* In weak inversion the beta multiplier gives n kT/q ln K / R,
+   PTAT over an rhigh resistor that falls about 2300 ppm/K and spreads
+   25 % with the resistor corner, so the two effects multiply.
+   *Fix.* The four resistor segments are rppd (+170 ppm/K, 10 % corner
+   spread), about 234 kOhm in all, with no rhigh. Adding rhigh to cancel
+   the +170 ppm/K would move both ends the wrong way. The bias_block
+   bench gives a unit current of 180, 239 and 325 nA at slow, tt and
+   fast (0.75 and 1.36 times tt). The bias_noise bench shows that the
+   string makes thermal noise equal to 4kTR and flicker noise in .noise.
+
+A3's load cascode with out at 0.9 V
+   *Symptom.* With the margin row widened to A3 and to the bridge held at
+   +-3 mV, A3's output-side load cascode xm4c read -8.9, -3.4 and
+   -15.4 mV at tt, slow and fast with out at 0.9 V (scratch margin runs
+   with the rppd bias on the design of commit f57b1ae).
+   *Cause.* A3's second stage runs 0.3 uA below A1's at rest and 0.5 uA
+   below at out = 0.9 V, where the quad takes current from the output and
+   the load units, at 0.3 V source-drain, lose current to channel-length
+   modulation. Its fo then sinks onto the load cascode.
+   *Fix.* Two more bias units feed A3's output from the difference stage
+   (xtopup1, xtopup2), about 0.5 uA at tt. A3's cascode then clears by
+   15 to 18 mV at tt, slow and fast in scratch runs.
+
+Replica diode below its saturation voltage at fast
+   *Symptom.* The replica cascode diode xrc read 52 mV below vdss at fast
+   and 60 mV below at ff_rc_worst (scratch margin runs).
+   *Cause.* A diode has vds = vgs. The replica copied a load cascode of
+   W/L 8 in deep weak inversion, whose Vgs at fast (0.07 V, with the
+   NMOS threshold near 0.11 V at ff and 70 C) lies below the model's
+   vdss floor of about 4.5 kT/q.
+   *Fix.* The load cascode is four 2.5 um fingers at L = 5 um (W/L 2)
+   and the replica three such fingers at 0.8 of its current density.
+   xrc then clears its vdss at fast, while the cascode's own vdss rises
+   only a few mV.
+
+Saturation margin at the fast corners (open)
+   *Symptom.* With every device of A1, A2 and A3 read at rest and at
+   +-3 mV, the output-side load device xm4 of A1 at code +127 stays below
+   vdss at fast and at the ff crossings, and the diode-side devices of
+   the replica follow at ff_rc_worst. Figures of the committed design are
+   in the README and in Corner crossings.
+   *Cause.* At fast the tail sits about 0.27 V above the 0.3 V input and
+   the NMOS threshold is near 0.11 V. Under fo the load and its cascode
+   both sit in weak inversion, where the model's vdss does not fall
+   below about 4.5 kT/q (0.13 to 0.14 V at 70 C), so they need about
+   0.28 V, which is where the second stage holds fo. Above fo the pair's
+   top halves need their room for CMRR at full trim code: every attempt
+   that lifted fo by more than about 10 mV cost CMRR at fast.
+   *Attempts.* Scratch copies, margin bench at every corner and crossing,
+   cmrr bench at fast with three mismatch samples, schematic OTA cells:
+
+   1. A narrower M6 (W/L 0.35 to 0.55 against 0.8) to lift fo by 50 to
+      100 mV. Every load device clears at every corner, but A1's own M6
+      at o1 = 0.225 V falls 23 mV below vdss at fast (W/L 0.35), and CMRR
+      at +-127 at fast falls to 64.5 to 66.5 dB on the worst sample.
+   2. As 1, with a 70 to 140 nA sink from Rg's midpoint that lifts o1 and
+      o2 by 70 mV, which frees M6: every device then clears at every
+      corner and crossing (3.8 mV at least), but CMRR at fast stays at
+      65 dB.
+   3. As 2, with the pair's top halves at L = 2 um, or at a quarter of
+      their width for a smaller drop below the tail: CMRR at fast 64.7 and
+      65.4 dB.
+   4. Loads at W/L 0.5 (10.5 um over 42 um, 441 um2 a half): ld rises
+      27 mV and the diodes gain, but the cascode loses as much.
+   5. M6 at W/L 0.73 (5.5 um over 7.5 um), the denser load cascode and
+      replica and A3's top-up: CMRR at fast 85.6 dB on the worst of three
+      samples, every device clear at tt and slow, and xm4 about 12 mV
+      below vdss at fast. This is the committed design.
+
+   *Fix.* None within this first stage. The row stays on the pending
+   list with its figure. A first stage whose load sits outside the
+   pair's headroom (a folded cascode) or an input common mode above
+   0.3 V would be the next step.
+
 Input stage layout
 ------------------
 

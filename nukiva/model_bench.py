@@ -35,6 +35,14 @@ AC_START_HZ = 1.0
 AC_STOP_HZ = 1e6
 AC_POINTS_PER_DECADE = 20
 CMRR_HZ = 50.0
+
+# Power-down current: pd rises at 10 us and the current is averaged once the macro has discharged
+PD_RISE_S = 10e-6
+PD_EDGE_S = 100e-9
+PD_SETTLED_S = 300e-6
+PD_STOP_S = 400e-6
+PD_STEP_S = 2e-6
+
 INJECTED_A = (55e-9, 110e-9)
 VALUE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 
@@ -142,6 +150,15 @@ def imbalance_commands(volts):
 def response_deck(settings):
     """Closed-loop response of each stage, CMRR at 50 Hz and the power-down current, at code 0."""
     lines = deck_lines(settings, [str(ROOT / level) for level in LEVELS], "Nukiva model bench: stage responses")
+
+    # Raise pd inside a transient from the running macro
+    # An operating point with everything off can fail on a mere reordering of
+    # the netlist, so the power-down current is read at the end of a transient.
+    pd_source = "vpd_source pd_source 0 dc 0"
+    if pd_source not in lines:
+        raise BenchError("the bench deck has no pd source")
+    lines[lines.index(pd_source)] = (f"{pd_source} pwl 0 0 {PD_RISE_S:g} 0 {PD_RISE_S + PD_EDGE_S:g} "
+                                     f"{settings.vdd:.6g}")
     return lines + control([
         "op",
         "let supply_on = -i(vsupply)",
@@ -165,9 +182,9 @@ def response_deck(settings):
         f"ac lin 1 {CMRR_HZ:g} {CMRR_HZ:g}",
         "let differential_gain = mag(v(out))",
         "print differential_gain",
-        f"alter vpd_source dc = {settings.vdd:.6g}",
-        "op",
-        "let supply_off = -i(vsupply)",
+        f"tran {PD_STEP_S:g} {PD_STOP_S:g}",
+        f"meas tran supply_a avg i(vsupply) from={PD_SETTLED_S:g} to={PD_STOP_S:g}",
+        "let supply_off = -supply_a",
         "print supply_off",
     ])
 
