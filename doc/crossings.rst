@@ -84,19 +84,22 @@ Results
 
 Each figure is the worst value of its run. The input stage is simulated
 from its extracted layout, the other blocks from their schematics. They
-were made by ``python3 scripts/crossings.py -j 6`` on commit 385a2dd in 8 minutes,
+were made by ``python3 scripts/crossings.py -j 4`` on commit 4d25d9e in 14 minutes,
 which ran
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING --out build/crossings/CROSSING/BENCH``
 for every bench and crossing. A figure in bold misses the bound named in
-its column (1 of 130 figures).
+its column (3 of 160 figures).
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
-     - bias_block unit_vsd_mv (mV), at least 120
+     - bias_block unit_na (nA), at least 160, at most 360
      - trim_dac_block dnl_max_lsb (LSB), at most 1
+     - trim_dac_block term_margin_mv (mV), at least 0
+     - trim_dac_block leg_margin_mv (mV), at least 0
      - open_loop a0_db (dB), at least 74
+     - margin tail_margin_mv (mV), at least 0
      - margin sat_margin_mv (mV), at least 0
      - stability pm_input_dm_deg (deg), at least 45
      - stability pm_input_cm_deg (deg), at least 45
@@ -108,146 +111,205 @@ its column (1 of 130 figures).
      - gain swing_mv (mV), at least 540, at most 660
      - gain gain_db (dB), at least 39.7, at most 40.3
    * - ss_hot
-     - 208.8
-     - 0.6865
-     - 88.31
-     - 16.46
-     - 113.1
-     - 96.67
-     - 83.2
-     - 9.862
-     - 10.1
-     - 103.2
-     - 14.56
-     - 598.4
-     - 39.98
+     - 229.4
+     - 0.6187
+     - 86.45
+     - 86.45
+     - 87.53
+     - 45.84
+     - 16.76
+     - 112.9
+     - 96.05
+     - 83.46
+     - 9.797
+     - 10.05
+     - 104.1
+     - 14.26
+     - 598.2
+     - 39.97
    * - ff_cold
-     - 213.8
-     - 0.4796
-     - 91.76
-     - 9.221
-     - 111.9
-     - 82.1
-     - 67.96
-     - 8.426
-     - 8.598
-     - 106.7
-     - 27.52
-     - 598.9
+     - 259.6
+     - 0.391
+     - 88.46
+     - 88.46
+     - 90.34
+     - 66.09
+     - 2.699
+     - 110.6
+     - 77.37
+     - 66.1
+     - 8.126
+     - 8.291
+     - 109.5
+     - 24.56
+     - 598.6
      - 39.98
    * - ff_low_hot
-     - 258.4
-     - 0.6932
-     - 84.39
-     - 3.187
-     - 111
-     - 73.09
-     - 59.63
-     - 10.81
-     - 11.16
-     - 88.46
-     - 30.38
-     - 597.2
-     - 39.96
+     - 302.2
+     - 0.5817
+     - 29.63
+     - 29.63
+     - 79.65
+     - 65.82
+     - **-11.44, missed**
+     - 109.5
+     - 64.07
+     - 56.52
+     - 9.903
+     - 10.36
+     - 91.35
+     - 23.46
+     - 595.1
+     - 39.93
    * - ff_low_cold
-     - 201
-     - 0.5446
-     - 91.38
-     - 7.314
-     - 111.2
-     - 79.81
-     - 66.19
-     - 8.286
-     - 8.455
-     - 116.9
-     - 26.2
-     - 598.8
+     - 239.7
+     - 0.4446
+     - 62.94
+     - 62.94
+     - 89.98
+     - 56.65
+     - 0.4395
+     - 110
+     - 75.18
+     - 64.69
+     - 8.005
+     - 8.168
+     - 118.1
+     - 23.33
+     - 598.6
      - 39.98
    * - sf_typical
-     - 177
-     - 0.5856
-     - 90.74
-     - 15.51
-     - 112.9
-     - 91.67
+     - 239.4
+     - 0.5004
+     - 57.15
+     - 57.15
+     - 89.9
+     - 29.34
+     - 14.37
+     - 112.4
+     - 90.43
      - 77.87
-     - 8.822
-     - 9.01
-     - 109.1
-     - 19.06
-     - 598.7
+     - 8.732
+     - 8.922
+     - 105.6
+     - 18.43
+     - 598.6
      - 39.98
    * - fs_typical
-     - 227.6
-     - 0.545
-     - 90.76
-     - 6.201
-     - 112.7
-     - 91.9
-     - 77.95
-     - 8.82
-     - 9.011
-     - 117.8
-     - 19.02
-     - 598.8
+     - 238.3
+     - 0.482
+     - 128.9
+     - 128.9
+     - 89.98
+     - 78.72
+     - 4.101
+     - 112.3
+     - 90.67
+     - 77.96
+     - 8.731
+     - 8.92
+     - 118.5
+     - 18.4
+     - 598.6
      - 39.98
    * - sf_low_hot
-     - 205
-     - 0.7261
-     - 86.7
-     - 20.54
-     - 112.4
-     - 86.23
-     - 72.59
-     - 10.27
-     - 10.52
-     - 90.31
-     - 20.44
-     - 597.9
-     - 39.97
+     - 263.7
+     - 0.617
+     - 23.54
+     - 23.54
+     - 85.22
+     - 31.58
+     - 14.81
+     - 111.2
+     - 81.57
+     - 70.98
+     - 9.943
+     - 10.2
+     - 90.01
+     - 18.26
+     - 597.4
+     - 39.96
    * - fs_low_hot
-     - 254.4
-     - 0.6823
-     - 85.66
-     - 2.481
-     - 112.2
-     - 86.21
-     - 72.48
-     - 10.21
-     - 10.53
-     - 106.2
-     - 20.25
-     - 597.7
-     - 39.97
+     - 261.7
+     - 0.603
+     - 95
+     - 95
+     - 82.85
+     - 79.76
+     - **-5.344, missed**
+     - 111
+     - 81.57
+     - 70.93
+     - 9.828
+     - 10.2
+     - 106.8
+     - 18.05
+     - 596.8
+     - 39.95
    * - ss_rc_best
-     - 180.2
-     - 0.5613
-     - 92.08
-     - 24.08
-     - 110.7
-     - 78.12
-     - 65.79
-     - 8.283
-     - 8.451
-     - 103.6
-     - 24.53
-     - 599
+     - 221.5
+     - 0.4736
+     - 114
+     - 114
+     - 90.81
+     - 38.06
+     - 18.16
+     - 109.7
+     - 73.53
+     - 64.42
+     - 8.003
+     - 8.171
+     - 105.3
+     - 21.78
+     - 598.7
      - 39.98
    * - ff_rc_worst
-     - 235
-     - 0.594
-     - 81.34
-     - **-11.46, missed**
-     - 114.4
-     - 100.5
-     - 85.61
-     - 9.736
-     - 10.19
-     - 95.61
-     - 15.87
-     - 596.2
-     - 39.95
+     - 262.8
+     - 0.5156
+     - 61.44
+     - 61.44
+     - 80.07
+     - 69.72
+     - **-16.07, missed**
+     - 114
+     - 99.83
+     - 85.68
+     - 9.598
+     - 10.11
+     - 92.65
+     - 15.49
+     - 595.6
+     - 39.94
 
 To run the crossings again after a change to the blocks, use
 ``make crossings`` (``JOBS=N`` sets the number of simulations at once).
 The logs of the last run are in ``build/crossings``.
+CMRR with mismatch samples
+--------------------------
+
+CMRR is lowest at the fast corner, so the cmrr bench was also run over 30
+mismatch samples at the two hot fast crossings, with
+``signoff sim benches/crossings.toml cmrr --corner CROSSING --samples 30
+-j 2 --out build/crossings_cmrr/CROSSING`` on commit 4d25d9e. The
+crossings' cmrr row has no samples, so signoff judges only the nominal
+run there, and the figures below are read from the 30 samples' logs
+(90 values each, codes 0 and ±127). This section is typed in from those
+runs, and ``make crossings`` keeps it below the generated table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - worst CMRR (dB)
+     - where
+     - nominal run (dB)
+   * - ff_low_hot (ff, 1.08 V, 70 C, passives bcs)
+     - 87.19
+     - sample 7, code +127
+     - 91.35
+   * - ff_rc_worst (ff, 1.32 V, 70 C, passives wcs)
+     - 88.20
+     - sample 7, code +127
+     - 92.65
+
+Both clear the 80 dB row and the 86 dB goal.

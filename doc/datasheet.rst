@@ -14,9 +14,13 @@ Design
 The macro is a three-op-amp instrumentation amplifier. The input OTAs A1
 and A2 share one gain resistor Rg for a gain of 50, and the difference
 stage A3 with a matched rhigh quad adds a gain of 2. The three OTAs are
-the same two-stage Miller amplifier. A constant-gm bias with start-up
-feeds them and the trim DAC, which injects into A1's first-stage load
-alone. The DAC takes its reference from the same bias that sets the
+the same two-stage Miller amplifier, and two more bias units feed A3's
+output so that its second stage keeps its current at out = 0.9 V. A
+constant-gm bias with start-up feeds them and the trim DAC, which injects
+into A1's first-stage load alone. The bias resistor is rppd, whose small
+positive temperature coefficient leaves the bias current PTAT, so the
+gm of every OTA stays flat over temperature and the supply current
+spreads from 0.75 to 1.37 times its typical value over the corners. The DAC takes its reference from the same bias that sets the
 input pair's gm, so one trim step in volts depends on device ratios and
 barely moves with the resistor corner.
 
@@ -109,14 +113,10 @@ through the bridge's own arms.
 Results
 -------
 
-You can rely on the figures below at the three sign-off corners. Every
-one comes from ``.ci/run`` on a clean clone of commit
-7cb8d29 with an empty HOME, on 2026-12-26 (22.2 minutes on 8 cores).
-It ran ``signoff run signoff/nukiva.toml`` (SIGNOFF PASS) and
-``signoff run signoff/input_stage.toml`` (SIGNOFF PASS). The schematic
-figures of the gain, bandwidth and loop rows, which stand beside them in
-the README, come from ``signoff sim signoff/nukiva.toml BENCH
---schematic`` on the same design.
+You can rely on the figures below at the three sign-off corners, except
+the saturation margin at fast, which is not met. Every one comes from
+RUNREF. It ran ``signoff run signoff/nukiva.toml`` and
+``signoff run signoff/input_stage.toml``.
 
 The source column says which netlist a figure comes from. "Extracted
 input stage" means that A1, A2 and the gain network are simulated from
@@ -144,159 +144,187 @@ run at that corner.
      - dB
      - 39.98
      - 39.99
-     - 39.96
+     - 39.94
      - extracted input stage
    * - Output swing for 6 mV peak-to-peak
      - 540 to 660
      - mV
-     - 598.8
-     - 599.1
-     - 597.3
+     - 598.7
+     - 599.0
+     - 595.6
      - extracted input stage
    * - -3 dB bandwidth
      - at least 10
      - kHz
-     - 19.07
-     - 12.42
-     - 31.86
+     - 18.44
+     - 13.69
+     - 24.73
      - extracted input stage
    * - Input noise, 0.5 Hz to 1 kHz, codes 0 and ±127
      - at most 8
      - uVrms
      -
-     - 7.45 at 70 C
+     - 7.49 at 70 C
      -
      - extracted input stage
    * - Offset after trim, 30 samples, 27 C
      - at most 60
      - uV
-     - 35.1
+     - 34.1
      -
      -
-     - schematic
+     - extracted input stage
    * - Trim range, code +127
      - 7 to 12
      - mV
-     - 8.82
-     - 7.54
-     - 11.02
+     - 8.73
+     - 7.71
+     - 10.07
      - extracted input stage
    * - Trim range, code -127
      - 7 to 12
      - mV
-     - 9.01
-     - 7.69
-     - 11.36
+     - 8.92
+     - 7.88
+     - 10.51
      - extracted input stage
    * - CMRR at 50 Hz, 30 samples, codes 0 and ±127
      - at least 80
      - dB
-     - 88.8
-     - 87.8
-     - 81.5
+     - 91.4
+     - 90.1
+     - 85.8
      - extracted input stage
    * - Power
      - at most 16
      - uW
-     - 12.58
+     - 12.55
      -
      -
+     - extracted input stage
+   * - Power at every corner (project row)
+     - at most 20
+     - uW
+     - 12.55
+     - 8.49
+     - 18.87
+     - extracted input stage
+   * - Idle supply current
+     - none
+     - uA
+     - 10.46
+     - 7.86
+     - 14.29
      - extracted input stage
    * - Phase margin, input pair, differential loop
      - at least 45
      - deg
-     - 112.8
-     - 112.8
-     - 111.6
+     - 112.4
+     - 114.9
+     - 109.7
      - extracted input stage
    * - Phase margin, input pair, common-mode loop
      - at least 45
      - deg
-     - 91.9
-     - 103.0
-     - 75.0
+     - 90.6
+     - 108.8
+     - 65.9
      - extracted input stage
    * - Phase margin, difference stage
      - at least 45
      - deg
      - 77.9
-     - 89.6
-     - 61.8
+     - 93.6
+     - 57.7
      - extracted input stage
    * - Start-up after the end of a 10 us supply ramp
      - at most 200
      - us
-     - 45
-     - 65
-     - 25
+     - 40
+     - 56
+     - 28
      - extracted input stage
    * - Start-up after pd falls
      - at most 200
      - us
-     - 46.9
-     - 69.9
-     - 29.9
+     - 48.9
+     - 61.9
+     - 37.9
      - extracted input stage
    * - vdd current with pd high (project row)
      - at most 100
      - nA
-     - 3.0
-     - 0.79
-     - 77.0
+     - 3.1
+     - 0.53
+     - 77.1
      - extracted input stage
    * - A1 open-loop gain into its load (project row)
      - at least 74
      - dB
-     - 91.0
-     - 91.9
-     - 84.8
+     - 90.2
+     - 92.0
+     - 80.6
      - extracted input stage
-   * - First-stage saturation margin (project row)
+   * - Saturation margin of every amplifier device, at rest and at ±3 mV (project row)
      - at least 0
      - mV
-     - 10.6
-     - 11.0
-     - 5.8
+     - 8.96
+     - 15.65
+     - -8.88, not met
      - schematic OTA cells
+   * - Tail unit vsd - vdss in the macro at rest (project row)
+     - at least 0
+     - mV
+     - 54.9
+     - 35.9
+     - 76.1
+     - schematic OTA cells
+   * - Bias unit current
+     - 160 to 360
+     - nA
+     - 239.1
+     - 179.7
+     - 325.3
+     - schematic
    * - Trim DAC differential nonlinearity (project row)
      - at most 1
      - LSB
-     - 0.56
-     - 0.47
-     - 0.63
+     - 0.49
+     - 0.44
+     - 0.53
      - schematic
-   * - Bias tail unit source-drain voltage (project row)
-     - at least 120
+   * - Trim DAC terminating device and legs, vds - vdss (project rows)
+     - at least 0
      - mV
-     - 203
-     - 159
-     - 275
+     - 94.1
+     - 117.9
+     - 55.6
      - schematic
    * - Input stage gain alone (signoff/input_stage.toml)
      - 33.68 to 34.28
      - dB
      - 33.97
      - 33.97
-     - 33.95
+     - 33.94
      - extracted input stage
    * - Model against transistors, offset at every code from -127 to +127
      - at most 15
      - uV
-     - 4.73
+     - 1.14
      -
      -
      - model and extracted input stage
    * - Smallest one-code step of the offset (project row)
      - at least 1
      - uV
-     - 32.6
+     - 35.1
      -
      -
      - extracted input stage
    * - Largest one-code step of the offset (project row)
      - at most 100
      - uV
-     - 73.1
+     - 72.0
      -
      -
      - extracted input stage
@@ -310,17 +338,17 @@ run at that corner.
    * - Offset drift 0 to 70 C after a 27 C trim, 30 samples (stretch)
      - at most 250
      - uV
-     - 133.3
+     - 103.7
      -
      -
-     - schematic
+     - extracted input stage
    * - Untrimmed offset sigma, 30 samples
      - none
      - uV
-     - 311
+     - 279
      -
      -
-     - schematic
+     - extracted input stage
    * - Decoder self-check failures, every code in both power states
      - 0
      -
@@ -358,10 +386,10 @@ run at that corner.
      - OpenROAD flow
 
 The margin bench probes the OTA's devices by name, so it runs on the
-schematic OTA cells. The trim bench builds its own macro netlist from the
-schematic input stage, so the trimmed offset, its drift and the untrimmed
-sigma are schematic figures. The model bench simulates the extracted
-input stage. The decoder rows are judged at the flow's own corners, not
+schematic OTA cells. The trim and model benches simulate the extracted
+input stage. The saturation margin misses its bound at the fast corner,
+where the output-side load device of A1 sits below the model's vdss at
+code +127, and stays on the pending list. The decoder rows are judged at the flow's own corners, not
 at the analog ones.
 
 Offset trim
@@ -372,7 +400,7 @@ sign bit. Code +5 is 0000 0101 and code -5 is 1111 1011. Code -128
 (1000 0000) acts as -127, so the range is -127 to +127. A positive code
 moves out up. One code moves the input-referred offset by about 70 uV at
 tt, and code +127 moves it by the trim range in the results table. Every
-one-code step is positive. The smallest, 32.6 uV at tt, lies across
+one-code step is positive. The smallest, 35.1 uV at tt, lies across
 ±63/±64, where the DAC's top carry falls short by about half an LSB.
 
 You trim each part once at 27 C, with the bridge at zero imbalance and
@@ -409,7 +437,7 @@ Layout
    :alt: Input stage layout
 
 The input stage (A1, A2 and the gain network) is drawn and measures
-285 um by 404 um. A2 is mirrored at the bottom, the gain network lies in
+285 um by 395 um. A2 is mirrored at the bottom, the gain network lies in
 the middle and A1 on top. Each input pair, its cascodes and the NMOS load
 are cross-coupled quads with dummies. The 100 gain units lie in two
 interleaved rows with dummies at each end. The input stage run found no
@@ -527,15 +555,19 @@ What was not run
 
 - The bias, the trim DAC, the decoder and A3 are not drawn, so their
   figures come from schematics with estimated wire loads.
-- Noise is run at slow and 70 C only, and power, the trimmed offset, its
-  drift and the model's agreement at tt only.
+- Noise is run at slow and 70 C only, and the trimmed offset, its drift
+  and the model's agreement at tt only.
+- The model records (``make model-montecarlo`` and ``make
+  model-linearity``) were not rerun after the bias and OTA changes, so
+  they describe the design of commit f57b1ae.
 - The model is compared with the transistors on the offset alone. Its
   gain, poles, CMRR and supply current are copied from block runs and
   are not checked against the transistors in a separate run.
-- At the corner crossings (``make crossings`` on commit 385a2dd, see
-  Corner crossings) every row is met except the first-stage margin at
-  ff_rc_worst (ff, 1.32 V, 70 C, rhigh and MIM at worst case), which reads
-  -11.5 mV.
+- At the corner crossings (``make crossings`` on commit 4d25d9e, see
+  Corner crossings) every row is met except the saturation margin at
+  ff_low_hot, fs_low_hot and ff_rc_worst (-11.4, -5.3 and -16.1 mV). CMRR
+  with 30 mismatch samples was run at ff_low_hot and ff_rc_worst only
+  (87.2 and 88.2 dB at worst).
 
 ``signoff/pending`` lists every row that is not yet met and every part
 that is not yet built.

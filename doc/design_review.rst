@@ -349,3 +349,56 @@ and crossing runs of ``benches/crossings.toml``.
        and the untrimmed sigma as schematic figures. The specification
        asks for transistors on these rows.
      - README and datasheet results tables
+   * - G1
+     - The saturation row read A1's and A2's first stages at rest only.
+       With signal, A3's load cascode cleared its vdss by 0.3 mV at fast
+       with out at 0.9 V, and the comments called the pair's lower halves
+       saturated while they run about 20 mV inside triode.
+     - serious
+     - The margin bench reads every device of A1, A2 and A3 but A3's
+       tail cascode and the pairs' lower halves, at codes 0 and +-127 and
+       with the bridge at rest and held at +-3 mV. Two bias units top up
+       A3's second stage, and a denser load cascode and replica lift the
+       replica diode. The comments say what each device does. At fast the
+       mirror's output device stays below vdss (design failure "Saturation
+       margin at the fast corners", open), because lifting fo further
+       costs CMRR at full trim code.
+     - project row saturation_margin at every corner (pending at fast)
+       and at every crossing of ``make crossings``; goal of 20 mV
+   * - G2
+     - The DAC block bench loaded the DAC with a diode from an older
+       design, so ld, the dump line and the terminating device sat where
+       they do not sit in the macro.
+     - serious
+     - The block bench loads the DAC with A1 and A2 and their gain
+       network, and prints the carry steps at +-31/+-32 and +-63/+-64.
+       The dump diode was resized, so the terminating device, 47 mV
+       short at fast, clears its vdss at every corner.
+     - project rows trim_dac_dnl, trim_dac_terminator_margin and
+       trim_dac_leg_margin at every corner, and the carry figures of the
+       trim_dac_block bench
+   * - G3
+     - bias_tail_headroom fixed the tail node and bounded the units'
+       source-drain voltage below their own vdss. Measures inside the code
+       loops were never checked, benches at slow reached their first
+       operating point by the transient fallback, and the trim bench
+       accepted it on the schematic input stage.
+     - serious
+     - The tail headroom is vsd - vdss of the tail units in the macro at
+       rest. The decks null through a shared three-point search that
+       stops on a failed measure, the supply-ramp benches start from a
+       discharged macro with uic, and the trim bench refuses the fallback
+       and simulates the extracted input stage.
+     - project row bias_tail_headroom; planted fault
+       trim_range_without_reset; the trim bench's tests
+   * - S6
+     - A resistor that holds the beta multiplier's current flat needs
+       about +3300 ppm/K, which no resistor of the kit reaches at a
+       sensible size.
+     - minor
+     - The bias resistor is rppd alone (+170 ppm/K), which leaves the
+       current PTAT and gm flat over temperature. The unit current is 180,
+       239 and 325 nA at slow, tt and fast.
+     - goals on the slow and fast supply current against tt, the
+       power_every_corner row and goal, and the rows bias_resistor_thermal
+       and bias_resistor_flicker

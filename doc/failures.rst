@@ -250,15 +250,19 @@ Replica diode below its saturation voltage at fast
    vdss floor of about 4.5 kT/q.
    *Fix.* The load cascode is four 2.5 um fingers at L = 5 um (W/L 2)
    and the replica three such fingers at 0.8 of its current density.
-   xrc then clears its vdss at fast, while the cascode's own vdss rises
-   only a few mV.
+   xrc then clears its vdss by 20 mV at fast and 11 mV at ff_rc_worst
+   (working-tree sign-off run and ``make crossings`` on commit 4d25d9e),
+   while the cascode's own vdss rises by a few mV.
 
 Saturation margin at the fast corners (open)
    *Symptom.* With every device of A1, A2 and A3 read at rest and at
    +-3 mV, the output-side load device xm4 of A1 at code +127 stays below
-   vdss at fast and at the ff crossings, and the diode-side devices of
-   the replica follow at ff_rc_worst. Figures of the committed design are
-   in the README and in Corner crossings.
+   vdss at fast (-8.9 mV in the working-tree sign-off run of the design
+   of commit 4d25d9e) and at three hot crossings: -11.4 mV at
+   ff_low_hot, -5.3 mV at fs_low_hot and -16.1 mV at ff_rc_worst
+   (``make crossings`` on commit 4d25d9e). At ff_rc_worst the load diode,
+   the replica's load and the load cascode sit 0.8 to 1.5 mV below vdss
+   as well.
    *Cause.* At fast the tail sits about 0.27 V above the 0.3 V input and
    the NMOS threshold is near 0.11 V. Under fo the load and its cascode
    both sit in weak inversion, where the model's vdss does not fall

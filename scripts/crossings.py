@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 OUT = "build/crossings"
 DOC = "doc/crossings.rst"
+RECORDS = "CMRR with mismatch samples\n"
 
 # Benches run at every crossing, in the order of the table's columns
 BENCHES = [
@@ -229,7 +230,14 @@ def write_doc(corners, rows, results, command, commit, minutes):
         "The logs of the last run are in ``build/crossings``.",
         "",
     ]
-    (ROOT / DOC).write_text("\n".join(text))
+
+    # Keep the records typed in below the generated part
+    kept = ""
+    if (ROOT / DOC).is_file():
+        old = (ROOT / DOC).read_text()
+        if RECORDS in old:
+            kept = old[old.index(RECORDS):]
+    (ROOT / DOC).write_text("\n".join(text) + kept)
 
 
 def main():

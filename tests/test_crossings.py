@@ -96,3 +96,33 @@ def test_marks_a_missed_row():
 def test_fails_on_a_missing_figure(broken):
     with pytest.raises(crossings.CrossingError):
         crossings.judge("open_loop", "ff_cold", ROWS, broken)
+
+
+# Writing the table
+
+def write_table(root, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", root)
+    (root / "doc").mkdir(exist_ok=True)
+    corner = {"name": "ff_cold", "process": "ff", "vdd": 1.32, "temp": 0}
+    rows = {bench: [] for bench in crossings.BENCHES}
+    rows["open_loop"] = [dict(ROWS[0], unit="dB")]
+    results = {("ff_cold", "open_loop"): crossings.judge("open_loop", "ff_cold", ROWS, SAMPLE)}
+    crossings.write_doc([corner], rows, results, "python3 scripts/crossings.py", "abc1234", 1.0)
+    return (root / crossings.DOC).read_text()
+
+
+def test_keeps_the_typed_records(tmp_path, monkeypatch):
+    records = crossings.RECORDS + "--------------------------\n\nTyped in from a run.\n"
+    (tmp_path / "doc").mkdir()
+    (tmp_path / crossings.DOC).write_text("Corner crossings\n\nan older table\n\n" + records)
+    text = write_table(tmp_path, monkeypatch)
+    report("records kept after a new table")
+    assert text.endswith(records)
+    assert "an older table" not in text
+    assert "81.25" in text
+
+
+def test_writes_no_records_where_none_were_typed(tmp_path, monkeypatch):
+    text = write_table(tmp_path, monkeypatch)
+    assert crossings.RECORDS not in text
+    assert "81.25" in text

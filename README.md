@@ -29,42 +29,41 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
 
 ## Results
 
-A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench is the exception: it builds its own macro netlist from the schematic input stage, so the trimmed offset, its drift and the untrimmed sigma are schematic figures. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from `.ci/run` on a clean clone of commit 7cb8d29 beside the shared lock, with an empty HOME, on 2026-12-26: exit 0 in 22.2 minutes on 8 cores, SIGNOFF PASS for both the input stage and the macro, the lock check passed, and the three planted faults of the macro and the layout fault of the input stage caught. The earlier clean-clone runs on commits 257eb67, 871da84 and 12bf8df (21.8 to 23.6 minutes) and the working-tree run of the same day gave the same figures. The commit after 7cb8d29 changes only this README and the datasheet, to name the run. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. For gain, bandwidth and the loops, the schematic figure of the same design (`signoff sim signoff/nukiva.toml BENCH --schematic`, 2026-12-26, commit f6671ba's design) stands beside the extracted one.
+A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench builds its own macro netlist around the same extracted input stage. The margin bench is the exception: it probes devices by name, so it builds A1 and A2 from the schematic ota cell and the gain network. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from RUNREF. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| gain, extracted input stage (gain bench) | 39.7 to 40.3 dB | 39.98 | 39.99 | 39.96 |
-| gain, schematic | 39.7 to 40.3 dB | 39.98 | 39.99 | 39.96 |
-| input stage gain alone, extracted (input_gain bench, signoff/input_stage.toml) | 33.68 to 34.28 dB | 33.97 | 33.97 | 33.95 |
-| input stage gain alone, schematic | 33.68 to 34.28 dB | 33.97 | 33.97 | 33.95 |
-| output swing for 6 mV pp, extracted (gain bench) | 540 to 660 mV | 598.8 | 599.1 | 597.3 |
-| -3 dB bandwidth, extracted (bandwidth bench) | at least 10 kHz | 19.07 | 12.42 | 31.86 |
-| -3 dB bandwidth, schematic | at least 10 kHz | 19.15 | 12.48 | 32.03 |
-| phase margin, input differential, extracted (stability bench) | at least 45 deg | 112.8 | 112.8 | 111.6 |
-| phase margin, input differential, schematic | at least 45 deg | 113.2 | no operating point | 112.0 |
-| phase margin, input common mode, extracted | at least 45 deg | 91.9 | 103.0 | 75.0 |
-| phase margin, input common mode, schematic | at least 45 deg | 96.4 | no operating point | 79.0 |
-| phase margin, difference stage, extracted | at least 45 deg | 77.9 | 89.6 | 61.8 |
-| phase margin, difference stage, schematic | at least 45 deg | 77.9 | no operating point | 61.8 |
-| A1 open-loop gain into its load, extracted (open_loop bench, project row) | at least 74 dB | 91.0 | 91.9 | 84.8 |
-| A1 open-loop gain into its load, schematic | at least 74 dB | 90.9 | 91.9 | 84.8 |
-| input noise, 0.5 Hz to 1 kHz (noise bench) | at most 8 uVrms | | 7.45 at 70 C | |
-| offset after trim, 30 samples (trim bench) | at most 60 uV | 35.1 | | |
-| offset drift 0 to 70 C, 30 samples (trim bench, stretch row) | at most 250 uV | 133.3 | | |
-| untrimmed offset sigma, 30 samples (trim bench, stretch row) | none | 311 uV | | |
-| trim range, code +127 (trim_range bench) | 7 to 12 mV | 8.82 | 7.54 | 11.02 |
-| trim range, code -127 (trim_range bench) | 7 to 12 mV | 9.01 | 7.69 | 11.36 |
-| CMRR at 50 Hz, 30 samples (cmrr bench) | at least 80 dB | 88.8 | 87.8 | 81.5 |
-| power (power bench) | at most 16 uW | 12.58 | | |
-| start-up after the supply ramp (startup bench) | at most 200 us | 45 | 65 | 25 |
-| start-up after pd falls (startup bench) | at most 200 us | 46.9 | 69.9 | 29.9 |
-| vdd current with pd high (startup bench, project row) | at most 100 nA | 3.0 | 0.79 | 77.0 |
-| first-stage saturation margin, schematic ota cells (margin bench, project row) | at least 0 mV | 10.6 | 11.0 | 5.8 |
-| DAC differential nonlinearity (trim_dac_block bench, project row) | at most 1 LSB | 0.56 | 0.47 | 0.63 |
-| tail unit source-drain voltage (bias_block bench, project row) | at least 120 mV | 203 | 159 | 275 |
-| model against transistors, offset at every code from -127 to +127 (model bench) | at most 15 uV | 4.73 | | |
-| smallest one-code step of the transistor offset (model bench, project row) | at least 1 uV | 32.6 | | |
-| largest one-code step of the transistor offset (model bench, project row) | at most 100 uV | 73.1 | | |
+| gain (gain bench) | 39.7 to 40.3 dB | 39.98 | 39.99 | 39.94 |
+| input stage gain alone (input_gain bench, signoff/input_stage.toml) | 33.68 to 34.28 dB | 33.97 | 33.97 | 33.94 |
+| output swing for 6 mV pp (gain bench) | 540 to 660 mV | 598.7 | 599.0 | 595.6 |
+| -3 dB bandwidth (bandwidth bench) | at least 10 kHz | 18.44 | 13.69 | 24.73 |
+| phase margin, input differential (stability bench) | at least 45 deg | 112.4 | 114.9 | 109.7 |
+| phase margin, input common mode | at least 45 deg | 90.6 | 108.8 | 65.9 |
+| phase margin, difference stage | at least 45 deg | 77.9 | 93.6 | 57.7 |
+| A1 open-loop gain into its load (open_loop bench, project row) | at least 74 dB | 90.2 | 92.0 | 80.6 |
+| input noise, 0.5 Hz to 1 kHz (noise bench) | at most 8 uVrms | | 7.49 at 70 C | |
+| offset after trim, 30 samples (trim bench) | at most 60 uV | 34.1 | | |
+| offset drift 0 to 70 C, 30 samples (trim bench, stretch row) | at most 250 uV | 103.7 | | |
+| untrimmed offset sigma, 30 samples (trim bench, stretch row) | none | 279 uV | | |
+| trim range, code +127 (trim_range bench) | 7 to 12 mV | 8.73 | 7.71 | 10.07 |
+| trim range, code -127 (trim_range bench) | 7 to 12 mV | 8.92 | 7.88 | 10.51 |
+| CMRR at 50 Hz, 30 samples (cmrr bench) | at least 80 dB | 91.4 | 90.1 | 85.8 |
+| power (power bench) | at most 16 uW | 12.55 | | |
+| power at every corner (power bench, project row) | at most 20 uW | 12.55 | 8.49 | 18.87 |
+| idle supply current (power bench, stretch rows) | none | 10.46 uA | 7.86 uA | 14.29 uA |
+| bias unit current (bias_block bench, stretch row) | 160 to 360 nA | 239.1 | 179.7 | 325.3 |
+| bias string thermal noise against 4kTR (bias_noise bench, project row) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
+| bias string noise at 1 Hz over its thermal floor (bias_noise bench, project row) | at least 1.1 | 1.38 | 1.45 | 1.31 |
+| start-up after the supply ramp (startup bench) | at most 200 us | 40 | 56 | 28 |
+| start-up after pd falls (startup bench) | at most 200 us | 48.9 | 61.9 | 37.9 |
+| vdd current with pd high (startup bench, project row) | at most 100 nA | 3.1 | 0.53 | 77.1 |
+| saturation margin, every amplifier device with signal, schematic ota cells (margin bench, project row) | at least 0 mV | 8.96 | 15.65 | **-8.88, pending** |
+| tail unit vsd - vdss in the macro at rest (margin bench, project row) | at least 0 mV | 54.9 | 35.9 | 76.1 |
+| DAC differential nonlinearity (trim_dac_block bench, project row) | at most 1 LSB | 0.49 | 0.44 | 0.53 |
+| DAC terminating device and legs, vds - vdss (trim_dac_block bench, project rows) | at least 0 mV | 94.1 | 117.9 | 55.6 |
+| model against transistors, offset at every code from -127 to +127 (model bench) | at most 15 uV | 1.14 | | |
+| smallest one-code step of the transistor offset (model bench, project row) | at least 1 uV | 35.1 | | |
+| largest one-code step of the transistor offset (model bench, project row) | at most 100 uV | 72.0 | | |
 | trim converging in one pass, 1000 model samples (model bench, stretch row) | at least 99 % | 100 | | |
 | decoder self-check failures (decoder bench, Icarus) | 0 | 0 | | |
 | decoder outputs unknown in power-down (decoder bench, Icarus) | 0 | 0 | | |
@@ -72,21 +71,42 @@ A1, A2 and the gain network are drawn (the input stage, below). Every whole-macr
 | decoder setup slack, slow and fast Liberty with a 5% derate (flow bench) | at least 0 ns | 8.27 | | |
 | decoder hold slack, slow and fast Liberty with a 5% derate (flow bench) | at least 0 ns | 0.219 | | |
 
-On the schematic input stage, the stability bench finds no operating point at slow, while the extracted one converges; the design failures record what was tried. At slow, the gain and startup benches reached their first operating point, with the supply still at 0 V, by ngspice's transient fallback, which the sign-off notes. The four planted faults are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`, the two upper magnitude bits swapped between decoder and DAC fail the smallest code step (-4461 uV; `signoff sim` of the model bench on a patched copy, same day, also missed the model's agreement at 2252 uV), and -128 left unsaturated in the decoder fails the decoder bench.
+The DAC block bench also prints the one-code steps across the carries at every corner: +31 to +32 is 0.79, 0.84 and 0.74 LSB at tt, slow and fast, +63 to +64 is 0.51, 0.58 and 0.46 LSB, and the negative side lies within 0.01 LSB of these.
 
-The model records run outside CI. `make model-montecarlo` (model card and 150 transistor mismatch samples of 2026-12-26, 2000 model samples, seed 1) trimmed every sample in one pass, with the largest residual at 42.3 uV (doc/records/model_montecarlo.txt). `make model-linearity` found no code whose ±3 mV sweep leaves 0.30 to 0.90 V at out (doc/records/model_linearity.txt). doc/datasheet.rst is the user guide, with the model's parameters and the plots.
+### Margins
 
-The corner crossings (`make crossings` on commit 385a2dd, with the extracted input stage) meet every row except the first-stage margin at ff_rc_worst (-11.5 mV, on the schematic ota cells that the margin bench probes). doc/crossings.rst has the table.
+The margins beyond the specification are signoff goals, bounds on the run's worst figures. A goal that is not met stands on the pending list with its figure.
 
-Rows that are not yet met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+| goal | bound | figure | |
+|---|---|---|---|
+| CMRR, worst sample and corner | at least 86 dB | 85.83 dB (fast) | pending |
+| trim range, each sign | 7.5 to 11.5 mV | 7.71 to 10.51 mV | met |
+| bandwidth | at least 12 kHz | 13.69 kHz (slow) | met |
+| noise, slow at 70 C | at most 7.4 uVrms | 7.49 uVrms (code +127) | pending |
+| phase margin, every loop | at least 55 deg | 57.7 deg (difference stage, fast) | met |
+| saturation margin | at least 20 mV | -8.88 mV (fast) | pending |
+| power at tt | at most 13 uW | 12.55 uW | met |
+| power at every corner | at most 20 uW | 18.87 uW (fast) | met |
+| supply current at slow against tt | at least 0.70 | 0.752 | met |
+| supply current at fast against tt | at most 1.45 | 1.367 | met |
+
+The bias resistor is rppd alone, so the bias current is PTAT and gm stays flat over temperature. At the fast corner the first stage has less room under the input pair than the load and its cascode need in weak inversion, and lifting the second stage's gate voltage to give it to them costs CMRR at full trim code. doc/failures.rst records the attempts.
+
+Four planted faults of the macro and one of the layout are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, the trim_range bench's code loop without its reset fails the trim range, the two upper magnitude bits swapped between decoder and DAC fail the smallest code step, -128 left unsaturated in the decoder fails the decoder bench, and the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`.
+
+The model records run outside CI and were not rerun after the bias and OTA changes: `make model-montecarlo` (model card and 150 transistor mismatch samples of 2026-12-26, on commit f57b1ae's design, 2000 model samples, seed 1) trimmed every sample in one pass, with the largest residual at 42.3 uV (doc/records/model_montecarlo.txt). `make model-linearity` found no code whose ±3 mV sweep leaves 0.30 to 0.90 V at out (doc/records/model_linearity.txt). doc/datasheet.rst is the user guide, with the model's parameters and the plots.
+
+The corner crossings (`make crossings` on commit 4d25d9e, 14 minutes on 4 workers) meet every row except the saturation margin at ff_low_hot, fs_low_hot and ff_rc_worst (-11.4, -5.3 and -16.1 mV). CMRR over 30 mismatch samples at ff_low_hot and ff_rc_worst is 87.2 and 88.2 dB at worst. doc/crossings.rst has the tables.
+
+Rows and goals that are not yet met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ### Input stage layout
 
 ![Input stage layout](doc/input_stage_layout.png)
 
-The input stage is 285 um by 404 um (115,300 um2): A2 mirrored at the bottom, the gain network in the middle, A1 on top. Each input pair, its cascodes and the NMOS load are cross-coupled quads with dummies, and the 13 PMOS current units sit in one array with the tail units and the replica in the middle. The 100 gain units lie in two rows, R1a and R1b interleaved with the two Rg units at the centre and two dummies at each end, and the second row is the first turned by 180 degrees. A1's and A2's inverting inputs and outputs have ports of their own beside fb1, fb2, o1 and o2, and the macro joins them, so that the loop benches break the loops at the drawn cell.
+The input stage is 285 um by 395 um (112,700 um2): A2 mirrored at the bottom, the gain network in the middle, A1 on top. Each input pair, its cascodes and the NMOS load are cross-coupled quads with dummies, and the 13 PMOS current units sit in one array with the tail units and the replica in the middle. The 100 gain units lie in two rows, R1a and R1b interleaved with the two Rg units at the centre and two dummies at each end, and the second row is the first turned by 180 degrees. A1's and A2's inverting inputs and outputs have ports of their own beside fb1, fb2, o1 and o2, and the macro joins them, so that the loop benches break the loops at the drawn cell.
 
-`signoff run signoff/input_stage.toml` (same day, same working tree) gave SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match in Magic and Netgen, the extraction, the input stage gain at every corner, and the planted layout fault. `make rules` finds no LU.b or wide-metal spacing violation. `make layout-lvs` ran the kit's own KLayout LVS deck on the same GDS: "Comparison mode: PASS (netlists match)", with 0 errors.
+`signoff run signoff/input_stage.toml` (RUNREF) gave SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match in Magic and Netgen, the extraction, the input stage gain at every corner, and the planted layout fault. `make rules` finds no LU.b or wide-metal spacing violation. `make layout-lvs` (2026-12-26, on the working tree of the redrawn OTA) ran the kit's own KLayout LVS deck on the same GDS: "Comparison mode: PASS (netlists match)", with 0 errors.
 
 ## Tools
 
