@@ -358,11 +358,16 @@ run at that corner.
      - OpenROAD flow
 
 The margin bench probes the OTA's devices by name, so it runs on the
-schematic OTA cells. The trim bench builds its own macro netlist from the
-schematic input stage, so the trimmed offset, its drift and the untrimmed
-sigma are schematic figures. The model bench simulates the extracted
-input stage. The decoder rows are judged at the flow's own corners, not
-at the analog ones.
+schematic OTA cells. In the CI run the trim bench built its macro from
+the schematic input stage, so the trimmed offset, its drift and the
+untrimmed sigma above are schematic figures. The trim bench now simulates
+the extracted input stage, like the model bench, and ``signoff sim`` of
+2026-12-26 gave 38.3 uV after trim, 159.9 uV of drift and an untrimmed
+sigma of 282 uV over the same 30 samples. The start-up benches now power
+up from a discharged macro, and ``signoff sim`` of the same day gave 39,
+62 and 20 us after the supply ramp at tt, slow and fast, and 0.52 nA with
+pd high at slow. The decoder rows are judged at the flow's own corners,
+not at the analog ones.
 
 Offset trim
 -----------

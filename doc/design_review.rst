@@ -345,7 +345,9 @@ and crossing runs of ``benches/crossings.toml``.
        while the results stated that every whole-macro figure came from
        the extracted cell.
      - minor
-     - The results and the datasheet name the trimmed offset, its drift
-       and the untrimmed sigma as schematic figures. The specification
-       asks for transistors on these rows.
-     - README and datasheet results tables
+     - The trim bench lists input_stage among its cells and simulates
+       the extracted cell. The results and the datasheet name the figures
+       of the last CI run as schematic ones, beside the extracted figures
+       from ``signoff sim``.
+     - trim bench in signoff/nukiva.toml (rows offset_trimmed,
+       offset_drift, offset_sigma)

@@ -29,7 +29,7 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
 
 ## Results
 
-A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench is the exception: it builds its own macro netlist from the schematic input stage, so the trimmed offset, its drift and the untrimmed sigma are schematic figures. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from `.ci/run` on a clean clone of commit 7cb8d29 beside the shared lock, with an empty HOME, on 2026-12-26: exit 0 in 22.2 minutes on 8 cores, SIGNOFF PASS for both the input stage and the macro, the lock check passed, and the three planted faults of the macro and the layout fault of the input stage caught. The earlier clean-clone runs on commits 257eb67, 871da84 and 12bf8df (21.8 to 23.6 minutes) and the working-tree run of the same day gave the same figures. The commit after 7cb8d29 changes only this README and the datasheet, to name the run. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. For gain, bandwidth and the loops, the schematic figure of the same design (`signoff sim signoff/nukiva.toml BENCH --schematic`, 2026-12-26, commit f6671ba's design) stands beside the extracted one.
+A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench builds its own macro deck around the same cells, extracted input stage included. In the run below it still used the schematic input stage, so the table's trimmed offset, drift and untrimmed sigma are schematic figures. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from `.ci/run` on a clean clone of commit 7cb8d29 beside the shared lock, with an empty HOME, on 2026-12-26: exit 0 in 22.2 minutes on 8 cores, SIGNOFF PASS for both the input stage and the macro, the lock check passed, and the three planted faults of the macro and the layout fault of the input stage caught. The earlier clean-clone runs on commits 257eb67, 871da84 and 12bf8df (21.8 to 23.6 minutes) and the working-tree run of the same day gave the same figures. The commit after 7cb8d29 changes only this README and the datasheet, to name the run. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown. For gain, bandwidth and the loops, the schematic figure of the same design (`signoff sim signoff/nukiva.toml BENCH --schematic`, 2026-12-26, commit f6671ba's design) stands beside the extracted one.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -72,7 +72,9 @@ A1, A2 and the gain network are drawn (the input stage, below). Every whole-macr
 | decoder setup slack, slow and fast Liberty with a 5% derate (flow bench) | at least 0 ns | 8.27 | | |
 | decoder hold slack, slow and fast Liberty with a 5% derate (flow bench) | at least 0 ns | 0.219 | | |
 
-On the schematic input stage, the stability bench finds no operating point at slow, while the extracted one converges; the design failures record what was tried. At slow, the gain and startup benches reached their first operating point, with the supply still at 0 V, by ngspice's transient fallback, which the sign-off notes. The four planted faults are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`, the two upper magnitude bits swapped between decoder and DAC fail the smallest code step (-4461 uV; `signoff sim` of the model bench on a patched copy, same day, also missed the model's agreement at 2252 uV), and -128 left unsaturated in the decoder fails the decoder bench.
+On the schematic input stage, the stability bench finds no operating point at slow, while the extracted one converges; the design failures record what was tried. In that run, the gain and startup benches reached their first operating point at slow, with the supply still at 0 V, by ngspice's transient fallback. The four planted faults are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`, the two upper magnitude bits swapped between decoder and DAC fail the smallest code step (-4461 uV; `signoff sim` of the model bench on a patched copy, same day, also missed the model's agreement at 2252 uV), and -128 left unsaturated in the decoder fails the decoder bench.
+
+The benches changed after that run, and each change was checked with `signoff sim`, one bench at a time, on 2026-12-26. The trim_range, noise and cmrr benches find the null from three-point sweeps (benches/null_search.control) in place of one 41-point sweep, and the cmrr bench takes its differential gain from the slope of that sweep. Their figures are unchanged at the precision of the table, and the worst CMRR of the 30 samples is 88.75 dB at tt, 87.80 dB at slow and 81.46 dB at fast. The gain, startup and power benches start the supply ramp from a discharged macro (`uic`), and no bench log at tt, slow or fast shows the transient fallback any more. This moves the start-up after the ramp to 39, 62 and 20 us at tt, slow and fast, the vdd current with pd high at slow to 0.52 nA, and the output swing at slow to 599.0 mV. The trim bench now simulates the extracted input stage, which gives 38.3 uV after trim, 159.9 uV of drift and an untrimmed sigma of 282 uV over the same 30 samples. A fifth planted fault leaves out the reset after alterparam in the trim_range bench's code loop, so that every code runs at code 0. It fails both trim range rows at tt, slow and fast in `signoff sim` on a patched copy, and has not yet run in CI.
 
 The model records run outside CI. `make model-montecarlo` (model card and 150 transistor mismatch samples of 2026-12-26, 2000 model samples, seed 1) trimmed every sample in one pass, with the largest residual at 42.3 uV (doc/records/model_montecarlo.txt). `make model-linearity` found no code whose ±3 mV sweep leaves 0.30 to 0.90 V at out (doc/records/model_linearity.txt). doc/datasheet.rst is the user guide, with the model's parameters and the plots.
 
@@ -140,7 +142,7 @@ It writes doc/crossings.rst, with each figure against its row's bound and the co
 | folder | contents |
 |---|---|
 | spice/ | one block a file: bias, ota, input_stage, difference_stage, trim_dac, nukiva, and trim_decoder (generated by scripts/synth_decoder.py from rtl/trim_decoder.sv) |
-| benches/ | ngspice testbenches, the shared bench fixture, the decoder bench, the crossing configuration and the record configuration |
+| benches/ | ngspice testbenches, the shared bench fixture and null search, the decoder bench, the crossing configuration and the record configuration |
 | rtl/ | the trim decoder and its self-checking testbench |
 | model/ | the Verilog-A model of the macro |
 | flow/ | the decoder's OpenROAD flow script, its configuration, constraints and corner timing |
