@@ -345,10 +345,10 @@ and crossing runs of ``benches/crossings.toml``.
        while the results stated that every whole-macro figure came from
        the extracted cell.
      - minor
-     - The results and the datasheet name the trimmed offset, its drift
-       and the untrimmed sigma as schematic figures. The specification
-       asks for transistors on these rows.
-     - README and datasheet results tables
+     - The trim bench lists input_stage among its cells and simulates
+       the extracted cell, as the results and the datasheet now say.
+     - trim bench in signoff/nukiva.toml (rows offset_trimmed,
+       offset_drift, offset_sigma)
    * - G1
      - The saturation row read A1's and A2's first stages at rest only.
        With signal, A3's load cascode cleared its vdss by 0.3 mV at fast
