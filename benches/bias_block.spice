@@ -36,7 +36,7 @@ vload_d load_d 0 0.6
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vbp vbpc pd vdd_load i(vunit) i(vbias)
+save pd vdd_load i(vunit) i(vbias)
 echo "bias_block: transient to 400 us"
 tran 20n 400u 0 200n
 let unit = i(vunit)
