@@ -307,6 +307,13 @@ run at that corner.
      - 33.97
      - 33.94
      - extracted input stage
+   * - One-code steps across the DAC's upper carries, nulled macro (project row)
+     - at least 1
+     - uV
+     - 35.11
+     - 33.96
+     - 37.41
+     - extracted input stage
    * - Model against transistors, offset at every code from -127 to +127
      - at most 15
      - uV

@@ -142,8 +142,9 @@ and crossing runs of ``benches/crossings.toml``.
      - The model bench prints the smallest and largest one-code step of
        the nulled transistor offset from -127 to +127, and two project
        rows require them to be at least 1 uV and at most 100 uV.
-     - project rows trim_code_step_min and trim_code_step_max, planted
-       fault upper_bits_swapped
+     - project rows trim_code_step_min and trim_code_step_max, and
+       macro_carry_step at every corner, which the planted fault
+       upper_bits_swapped fails
    * - F1
      - At fast the constant-gm tail current nearly doubles, the
        self-biased cascode's resistor lifts the mirror's diode side to
@@ -375,8 +376,9 @@ and crossing runs of ``benches/crossings.toml``.
        The dump diode was resized, so the terminating device, 47 mV
        short at fast, clears its vdss at every corner.
      - project rows trim_dac_dnl, trim_dac_terminator_margin and
-       trim_dac_leg_margin at every corner, and the carry figures of the
-       trim_dac_block bench
+       trim_dac_leg_margin at every corner, the carry figures of the
+       trim_dac_block bench, and the project row macro_carry_step, which
+       reads the carries on the nulled macro at every corner
    * - G3
      - bias_tail_headroom fixed the tail node and bounded the units'
        source-drain voltage below their own vdss. Measures inside the code

@@ -296,6 +296,69 @@ Saturation margin at the fast corners (open)
    pair's headroom (a folded cascode) or an input common mode above
    0.3 V would be the next step.
 
+Benches and CI time
+-------------------
+
+CI past its CPU budget
+   *Symptom.* The clean-clone CI of commit f57b1ae spent 278 CPU-minutes
+   on one machine, 178 of them in the sign-off's benches and 152 in the
+   cmrr bench alone (90 runs of about 101 s), against a budget of 150.
+   *Cause.* Each operating point of the macro takes 2.6 to 3.4 s of
+   gmin stepping, and every ac analysis makes its own. The cmrr deck
+   nulled each code with a 41-point dc sweep and then ran two ac
+   analyses.
+   *Fix.* The trim_range, noise, cmrr and margin decks null through one
+   shared three-point sweep (benches/null_search.control), stepping along
+   its slope, and the cmrr deck takes the differential gain from that
+   slope, which agrees with an ac run at 50 Hz within 0.003 dB. Decks
+   save only what they read, and the trim bench reuses each reading.
+   ``signoff sim`` runs at tt gave 25.7 CPU-s a cmrr sample against 47.2,
+   with the same figures to the table's precision. CITIME
+
+Operating points by the transient fallback
+   *Symptom.* The gain, startup and power benches at slow reached their
+   first operating point, with the supply ramp still at 0 V, only by
+   ngspice's transient fallback, and the trim bench accepted such points
+   with a note.
+   *Cause.* From a 0 V supply every node floats on leakage, and gmin and
+   source stepping fail.
+   *Fix.* The supply-ramp benches start the transient from a discharged
+   macro with uic, and the trim bench and the model bench's batch runs
+   refuse an operating point reached by the fallback. No bench log at tt,
+   slow or fast shows it since. The start-up times moved (39, 62 and
+   20 us against 45, 65 and 25 us at tt, slow and fast in ``signoff sim``
+   of the old design), because the old start had out and o1 partly
+   charged from vref and the bridge.
+
+Null sweep with no operating point
+   *Symptom.* Slow mismatch sample 22 of the cmrr bench found no first
+   operating point at code +127, where the null search's sweep started at
+   -10.4433 mV: every stepping method and the transient fallback failed,
+   while -10.4 mV converged.
+   *Cause.* Not found. A from-scratch operating point of this macro can
+   fail at an odd point, and the old 41-point sweep had the same
+   exposure.
+   *Fix.* The search rounds its sweep centre to 0.1 mV. All 270 nulls of
+   30 samples at three codes and three corners were then found in their
+   first sweep. A design change can move such a point again.
+
+Power-down operating point lost on a reordered netlist
+   *Symptom.* With the planted fault that swaps the DAC's two upper
+   magnitude bits, the model bench stopped at its power-down operating
+   point ("Transient op failed, timestep too small"), so the fault's row
+   gave no value and the fault went uncaught, while the same deck on the
+   clean netlist converged.
+   *Cause.* With pd high every current is off and most nodes float, and
+   the swap only reorders the matrix.
+   *Fix.* The model bench raises pd 10 us into a transient from the
+   running macro and averages the supply current from 300 to 400 us. Both
+   netlists then give 4.57 nA at tt (scratch runs of the response deck),
+   and ``signoff sim`` of the model bench on the patched copy misses the
+   smallest code step at -4417 uV. The fault now aims at the carry_steps
+   bench, which nulls the macro on both sides of the two upper carries at
+   every corner (-5205 uV on the patched copy at fast) for about a fifth of
+   the model bench's CPU time.
+
 Input stage layout
 ------------------
 

@@ -61,6 +61,7 @@ A1, A2 and the gain network are drawn (the input stage, below). Every whole-macr
 | tail unit vsd - vdss in the macro at rest (margin bench, project row) | at least 0 mV | 54.9 | 35.9 | 76.1 |
 | DAC differential nonlinearity (trim_dac_block bench, project row) | at most 1 LSB | 0.49 | 0.44 | 0.53 |
 | DAC terminating device and legs, vds - vdss (trim_dac_block bench, project rows) | at least 0 mV | 94.1 | 117.9 | 55.6 |
+| one-code steps across the DAC's upper carries, nulled macro (carry_steps bench, project row) | at least 1 uV | 35.11 | 33.96 | 37.41 |
 | model against transistors, offset at every code from -127 to +127 (model bench) | at most 15 uV | 1.14 | | |
 | smallest one-code step of the transistor offset (model bench, project row) | at least 1 uV | 35.1 | | |
 | largest one-code step of the transistor offset (model bench, project row) | at most 100 uV | 72.0 | | |
@@ -92,7 +93,7 @@ The margins beyond the specification are signoff goals, bounds on the run's wors
 
 The bias resistor is rppd alone, so the bias current is PTAT and gm stays flat over temperature. At the fast corner the first stage has less room under the input pair than the load and its cascode need in weak inversion, and lifting the second stage's gate voltage to give it to them costs CMRR at full trim code. doc/failures.rst records the attempts.
 
-Four planted faults of the macro and one of the layout are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, the trim_range bench's code loop without its reset fails the trim range, the two upper magnitude bits swapped between decoder and DAC fail the smallest code step, -128 left unsaturated in the decoder fails the decoder bench, and the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`.
+Four planted faults of the macro and one of the layout are caught: the nulling resistor drawn with its width and length swapped fails the difference stage's phase margin, the trim_range bench's code loop without its reset fails the trim range, the two upper magnitude bits swapped between decoder and DAC fail the carry steps read on the macro, -128 left unsaturated in the decoder fails the decoder bench, and the substrate tie row left out of the OTA's load quad fails the LU.b check of `make rules`.
 
 The model records run outside CI and were not rerun after the bias and OTA changes: `make model-montecarlo` (model card and 150 transistor mismatch samples of 2026-12-26, on commit f57b1ae's design, 2000 model samples, seed 1) trimmed every sample in one pass, with the largest residual at 42.3 uV (doc/records/model_montecarlo.txt). `make model-linearity` found no code whose ±3 mV sweep leaves 0.30 to 0.90 V at out (doc/records/model_linearity.txt). doc/datasheet.rst is the user guide, with the model's parameters and the plots.
 
