@@ -313,7 +313,12 @@ CI past its CPU budget
    slope, which agrees with an ac run at 50 Hz within 0.003 dB. Decks
    save only what they read, and the trim bench reuses each reading.
    ``signoff sim`` runs at tt gave 25.7 CPU-s a cmrr sample against 47.2,
-   with the same figures to the table's precision. CITIME
+   with the same figures to the table's precision. The clean-clone CI of
+   commit cda55ac then took 144.6 CPU-minutes, because the fault with the
+   swapped upper bits reran the model bench (about 16 CPU-minutes), so
+   that fault now aims at the shorter carry_steps bench. The clean-clone
+   CI of commit 91dd7e2 took 121.8 CPU-minutes and 18.0 minutes on 8
+   cores.
 
 Operating points by the transient fallback
    *Symptom.* The gain, startup and power benches at slow reached their

@@ -29,7 +29,7 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
 
 ## Results
 
-A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench builds its own macro netlist around the same extracted input stage. The margin bench is the exception: it probes devices by name, so it builds A1 and A2 from the schematic ota cell and the gain network. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from RUNREF. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown.
+A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench builds its own macro netlist around the same extracted input stage. The margin bench is the exception: it probes devices by name, so it builds A1 and A2 from the schematic ota cell and the gain network. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from `.ci/run` on a clean clone of commit 91dd7e2 beside the shared lock, with an empty HOME, on 2026-12-26: exit 0 in 18.0 minutes on 8 cores and 121.8 CPU-minutes (user plus system time from /usr/bin/time), SIGNOFF PASS for the input stage, and SIGNOFF OPEN for the macro, whose open items are the saturation margin row and three goals on the pending list, with the lock check passed and every planted fault caught. A working-tree run of the same design on the same day gave the same figures. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -107,7 +107,7 @@ Rows and goals that are not yet met, and parts that are not built yet, are liste
 
 The input stage is 285 um by 395 um (112,700 um2): A2 mirrored at the bottom, the gain network in the middle, A1 on top. Each input pair, its cascodes and the NMOS load are cross-coupled quads with dummies, and the 13 PMOS current units sit in one array with the tail units and the replica in the middle. The 100 gain units lie in two rows, R1a and R1b interleaved with the two Rg units at the centre and two dummies at each end, and the second row is the first turned by 180 degrees. A1's and A2's inverting inputs and outputs have ports of their own beside fb1, fb2, o1 and o2, and the macro joins them, so that the loop benches break the loops at the drawn cell.
 
-`signoff run signoff/input_stage.toml` (RUNREF) gave SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match in Magic and Netgen, the extraction, the input stage gain at every corner, and the planted layout fault. `make rules` finds no LU.b or wide-metal spacing violation. `make layout-lvs` (2026-12-26, on the working tree of the redrawn OTA) ran the kit's own KLayout LVS deck on the same GDS: "Comparison mode: PASS (netlists match)", with 0 errors.
+`signoff run signoff/input_stage.toml` (in the same CI run) gave SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match in Magic and Netgen, the extraction, the input stage gain at every corner, and the planted layout fault. `make rules` finds no LU.b or wide-metal spacing violation. `make layout-lvs` (2026-12-26, on the working tree of the redrawn OTA) ran the kit's own KLayout LVS deck on the same GDS: "Comparison mode: PASS (netlists match)", with 0 errors.
 
 ## Tools
 
@@ -126,6 +126,8 @@ Run the sign-off of the macro at every corner, with its mismatch samples:
 ```
 make signoff
 ```
+
+CI (`bash .ci/run`) installs what it needs, builds everything, runs the tests and signs off both configurations. On a clean clone of commit 91dd7e2 it took 18.0 minutes on 8 cores and 121.8 CPU-minutes (user plus system time from /usr/bin/time). It must stay within 150 CPU-minutes, because a later machine may have only 2 cores, so a longer sweep belongs in a make target.
 
 Draw the input stage into build/layout/input_stage.gds, check it against the project's own LU.b and wide-metal spacing rules, and run the kit's KLayout LVS deck on it:
 
