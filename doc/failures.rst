@@ -270,8 +270,9 @@ Saturation margin at the fast corners (open)
    0.28 V, which is where the second stage holds fo. Above fo the pair's
    top halves need their room for CMRR at full trim code: every attempt
    that lifted fo by more than about 10 mV cost CMRR at fast.
-   *Attempts.* Scratch copies, margin bench at every corner and crossing,
-   cmrr bench at fast with three mismatch samples, schematic OTA cells:
+   *Attempts.* Scratch copies, margin bench at every corner and crossing
+   (attempt 6 at fast only), cmrr bench at fast with three mismatch
+   samples, schematic OTA cells:
 
    1. A narrower M6 (W/L 0.35 to 0.55 against 0.8) to lift fo by 50 to
       100 mV. Every load device clears at every corner, but A1's own M6
@@ -290,6 +291,11 @@ Saturation margin at the fast corners (open)
       replica and A3's top-up: CMRR at fast 85.6 dB on the worst of three
       samples, every device clear at tt and slow, and xm4 about 12 mV
       below vdss at fast. This is the committed design.
+   6. M6 at L = 15 um, for more second-stage gain: at the committed
+      W/L, CMRR at fast rises to 87.4 dB on the worst of three samples,
+      but the margin at fast falls to -17.2 mV; at W/L 0.53 the margin is
+      -8.4 mV and CMRR 82.8 dB (-8.9 mV and 86.2 dB for the committed M6
+      on the same schematic runs).
 
    *Fix.* None within this first stage. The row stays on the pending
    list with its figure. A first stage whose load sits outside the
