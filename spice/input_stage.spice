@@ -123,8 +123,11 @@ xrg1 fb1 rgm vss rhigh w=2.1u l=60.5u
 xrg2 rgm fb2 vss rhigh w=2.1u l=60.5u
 
 * Feedback capacitors across R1a and R1b
-* They hold the common-mode feedback factor above 2/3 against the inverting
-* inputs' capacitance, at the cost of a differential pole near 80 kHz.
+* Each inverting input carries about 4 pF at fast, mostly the pair's gates,
+* which with R1 alone would put a common-mode feedback pole near 20 kHz. Cf
+* adds a zero at 1/(2 pi R1 Cf), about 80 kHz, so the feedback factor
+* flattens at Cf/(Cf + Cin), about 0.2, below the loop's crossover. It costs
+* a differential pole near 80 kHz.
 xcf1 o1 fb1 cap_cmim w=25.8u l=25.8u          $ 1.0 pF
 xcf2 o2 fb2 cap_cmim w=25.8u l=25.8u          $ 1.0 pF
 .ends input_network

@@ -29,7 +29,7 @@ xm2cb ld inn m2d tail sg13_lv_pmos w=100u l=1u ng=10
 * Mirror load in weak inversion
 * The diode side has no cascode, so ld sits one load Vgs above ground. The
 * output side's cascode takes its gate from a half-current replica, so lo sits
-* 5 to 10 mV below ld, which shares the small room under fo at fast between
+* 9 to 12 mV below ld, which shares the small room under fo at fast between
 * the load and its cascode. The trim DAC injects at ld and lo.
 xm3a ld ld vss vss sg13_lv_nmos w=15u l=30u ng=3     $ half of 900 um2 for flicker, W/L 1 keeps ld above vdss at fast and lo low at slow
 xm3b ld ld vss vss sg13_lv_nmos w=15u l=30u ng=3
