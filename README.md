@@ -29,7 +29,7 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
 
 ## Results
 
-A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench builds its own macro netlist around the same extracted input stage. The margin bench is the exception: it probes devices by name, so it builds A1 and A2 from the schematic ota cell and the gain network. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from `.ci/run` on a clean clone of commit 91dd7e2 beside the shared lock, with an empty HOME, on 2026-12-26: exit 0 in 18.0 minutes on 8 cores and 121.8 CPU-minutes (user plus system time from /usr/bin/time), SIGNOFF PASS for the input stage, and SIGNOFF OPEN for the macro, whose open items are the saturation margin row and three goals on the pending list, with the lock check passed and every planted fault caught. A working-tree run of the same design on the same day gave the same figures. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown.
+A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench builds its own macro netlist around the same extracted input stage. The margin bench is the exception: it probes devices by name, so it builds A1 and A2 from the schematic ota cell and the gain network. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from `.ci/run` on a clean clone of commit 91dd7e2 beside the shared lock, with an empty HOME, on 2026-12-26: exit 0 in 18.0 minutes on 8 cores and 121.8 CPU-minutes (user plus system time from /usr/bin/time), SIGNOFF PASS for the input stage, and SIGNOFF OPEN for the macro, whose open items are the saturation margin row and three goals on the pending list, with the lock check passed and every planted fault caught. A working-tree sign-off run of the same design on the same day, before the carry_steps bench was added, gave the same figures on every row that it had. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
