@@ -1,13 +1,12 @@
 Nukiva bias resistor noise
-* The bias string of spice/bias.spice on its own, fed its unit current, against a plain
-* resistor of the same value, whose thermal noise ngspice takes as exactly 4kTR.
+.include ../spice/bias.spice
+* The bias block's resistor string on its own, fed its unit current, against a
+* plain resistor of the same value, whose thermal noise ngspice takes as
+* exactly 4kTR.
 
-* Bias string, four rppd segments
+* Bias string
 ifeed 0 top dc 0.25u ac 1
-xr1 top r1 0 rppd w=0.5u l=114u
-xr2 r1 r2 0 rppd w=0.5u l=114u
-xr3 r2 r3 0 rppd w=0.5u l=114u
-xr4 r3 0 0 rppd w=0.5u l=114u
+xstring top 0 0 bias_resistor
 
 * Plain resistor, its value set from the string's operating point
 iplain 0 plain dc 0.25u ac 1

@@ -20,10 +20,7 @@ xm2d vbp vn rs vss sg13_lv_nmos w=2u l=2u
 * rppd alone, because its +170 ppm/K leaves the current PTAT and gm flat over temperature,
 * where rhigh's -2300 ppm/K made the current rise 1.9 times from tt to fast. Adding rhigh to
 * cancel the +170 ppm/K would move both ends the wrong way and bring its 25 % corner spread.
-xr1 rs r1 vss rppd w=0.5u l=114u                     $ four equal segments, about 234 kOhm in all, set for 0.25 uA at tt
-xr2 r1 r2 vss rppd w=0.5u l=114u
-xr3 r2 r3 vss rppd w=0.5u l=114u
-xr4 r3 rb vss rppd w=0.5u l=114u
+xres rs rb vss bias_resistor                        $ rppd string, about 234 kOhm, set for 0.25 uA at tt
 
 * Replicate the tail cascode for vbpc
 * xpt1 and xpt2 run in triode under the low gate vbpc, and their drop sets the source-drain
@@ -54,3 +51,10 @@ cw_vn vn vss 5f                                     $ 50 um of Metal1 at 0.1 fF/
 cw_vbpc vbpc vss 3f                                 $ 30 um of Metal1 at 0.1 fF/um
 cw_sense sense vss 2f                               $ 20 um of Metal1 at 0.1 fF/um
 .ends bias
+
+.subckt bias_resistor top bottom vss
+xr1 top r1 vss rppd w=0.5u l=114u                   $ four equal segments, about 234 kOhm in all
+xr2 r1 r2 vss rppd w=0.5u l=114u
+xr3 r2 r3 vss rppd w=0.5u l=114u
+xr4 r3 bottom vss rppd w=0.5u l=114u
+.ends bias_resistor
