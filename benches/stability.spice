@@ -35,7 +35,6 @@ foreach held 0 3m -3m
   end
 
   * Break each loop in turn: 1 differential, 2 common mode, 3 difference stage
-  * Voltage and current injection combine as T = (Tv Ti - 1)/(Tv + Ti + 2).
   foreach loop 1 2 3
     if $loop = 3
       set drive1 = 0
@@ -49,63 +48,50 @@ foreach held 0 3m -3m
         set drive2 = -1
       end
     end
+
+    * Voltage injection
     alter @v.xloops.vtest1[acmag] = $drive1
     alter @v.xloops.vtest2[acmag] = $drive2
     alter @v.xloops.vtest3[acmag] = $drive3
     ac dec 20 10 100meg
     if $loop = 3
-      let tv = -v(xloops.outa) / v(out)
+      let loop_tv = -v(xloops.outa) / v(out)
     else
-      let tv = -v(xloops.o1a) / v(xloops.o1)
+      let loop_tv = -v(xloops.o1a) / v(xloops.o1)
     end
-    set voltage_plot = $curplot
+    set loop_voltage_plot = $curplot
     alter @v.xloops.vtest1[acmag] = 0
     alter @v.xloops.vtest2[acmag] = 0
     alter @v.xloops.vtest3[acmag] = 0
+
+    * Current injection
     alter @i.xloops.itest1[acmag] = $drive1
     alter @i.xloops.itest2[acmag] = $drive2
     alter @i.xloops.itest3[acmag] = $drive3
     ac dec 20 10 100meg
     if $loop = 3
-      let ti = i(v.xloops.vtest3) / (1 + i(v.xloops.vtest3))
+      let loop_test_current = i(v.xloops.vtest3)
     else
-      let ti = i(v.xloops.vtest1) / (1 + i(v.xloops.vtest1))
+      let loop_test_current = i(v.xloops.vtest1)
     end
     alter @i.xloops.itest1[acmag] = 0
     alter @i.xloops.itest2[acmag] = 0
     alter @i.xloops.itest3[acmag] = 0
-    let loop_gain = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
-    let loop_db = db(loop_gain)
-    * cph takes the branch of the first point. A loop gain whose phase at
-    * 10 Hz lies just past -180 deg starts on the +180 deg branch, so that
-    * branch is moved down by a turn.
-    let loop_phase = 180 / pi * cph(loop_gain)
-    let phase_start = loop_phase[0]
-    if phase_start > 90
-      let loop_phase = loop_phase - 360
-    end
 
-    * Read the crossover, and stop if either measure found none
-    let crossover_hz = -1
-    let crossover_phase = 1000
-    meas ac crossover_hz when loop_db=0 fall=1
-    meas ac crossover_phase find loop_phase when loop_db=0 fall=1
-    if (crossover_hz lt 0) or (crossover_phase gt 360)
-      echo "error: loop $loop has no crossover with the bridge held at $held"
-      quit 1
-    end
-    let margin = 180 + crossover_phase
-    echo "loop $loop crossover $&crossover_hz Hz"
+    * Combine the two and read the margin
+    echo "loop $loop with the bridge held at $held"
+    source $ROOT/benches/loop_gain.control
+    echo "loop $loop crossover $&loop_crossover_hz Hz"
     if $loop = 1
-      let pm_input_dm_deg = margin
+      let pm_input_dm_deg = loop_margin
       print pm_input_dm_deg
     end
     if $loop = 2
-      let pm_input_cm_deg = margin
+      let pm_input_cm_deg = loop_margin
       print pm_input_cm_deg
     end
     if $loop = 3
-      let pm_difference_deg = margin
+      let pm_difference_deg = loop_margin
       print pm_difference_deg
     end
   end
