@@ -84,7 +84,7 @@ Results
 
 Each figure is the worst value of its run. The input stage is simulated
 from its extracted layout, the other blocks from their schematics. They
-were made by ``python3 scripts/crossings.py -j 4`` on commit 4d25d9e in 14 minutes,
+were made by ``python3 scripts/crossings.py -j 6`` on commit 2db1ff4 in 16 minutes,
 which ran
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING --out build/crossings/CROSSING/BENCH``
 for every bench and crossing. A figure in bold misses the bound named in
@@ -118,9 +118,9 @@ its column (3 of 160 figures).
      - 87.53
      - 45.84
      - 16.76
-     - 112.9
-     - 96.05
-     - 83.46
+     - 104.5
+     - 83.53
+     - 73.22
      - 9.797
      - 10.05
      - 104.1
@@ -135,9 +135,9 @@ its column (3 of 160 figures).
      - 90.34
      - 66.09
      - 2.699
-     - 110.6
-     - 77.37
-     - 66.1
+     - 101.9
+     - 68.19
+     - 58.27
      - 8.126
      - 8.291
      - 109.5
@@ -152,9 +152,9 @@ its column (3 of 160 figures).
      - 79.65
      - 65.82
      - **-11.44, missed**
-     - 109.5
-     - 64.07
-     - 56.52
+     - 98.84
+     - 55.52
+     - 48.94
      - 9.903
      - 10.36
      - 91.35
@@ -169,9 +169,9 @@ its column (3 of 160 figures).
      - 89.98
      - 56.65
      - 0.4395
-     - 110
-     - 75.18
-     - 64.69
+     - 101.1
+     - 66.19
+     - 56.74
      - 8.005
      - 8.168
      - 118.1
@@ -186,9 +186,9 @@ its column (3 of 160 figures).
      - 89.9
      - 29.34
      - 14.37
-     - 112.4
-     - 90.43
-     - 77.87
+     - 104.2
+     - 79.27
+     - 68.54
      - 8.732
      - 8.922
      - 105.6
@@ -203,9 +203,9 @@ its column (3 of 160 figures).
      - 89.98
      - 78.72
      - 4.101
-     - 112.3
-     - 90.67
-     - 77.96
+     - 104.2
+     - 79.62
+     - 68.73
      - 8.731
      - 8.92
      - 118.5
@@ -220,9 +220,9 @@ its column (3 of 160 figures).
      - 85.22
      - 31.58
      - 14.81
-     - 111.2
-     - 81.57
-     - 70.98
+     - 102
+     - 70.89
+     - 62.06
      - 9.943
      - 10.2
      - 90.01
@@ -237,9 +237,9 @@ its column (3 of 160 figures).
      - 82.85
      - 79.76
      - **-5.344, missed**
-     - 111
-     - 81.57
-     - 70.93
+     - 101.9
+     - 71.06
+     - 62.11
      - 9.828
      - 10.2
      - 106.8
@@ -254,9 +254,9 @@ its column (3 of 160 figures).
      - 90.81
      - 38.06
      - 18.16
-     - 109.7
-     - 73.53
-     - 64.42
+     - 100.4
+     - 64.44
+     - 56.03
      - 8.003
      - 8.171
      - 105.3
@@ -271,9 +271,9 @@ its column (3 of 160 figures).
      - 80.07
      - 69.72
      - **-16.07, missed**
-     - 114
-     - 99.83
-     - 85.68
+     - 106.2
+     - 87.38
+     - 75.74
      - 9.598
      - 10.11
      - 92.65

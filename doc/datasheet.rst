@@ -117,7 +117,9 @@ You can rely on the figures below at the three sign-off corners, except
 the saturation margin at fast, which is not met. Every one comes from
 ``.ci/run`` on a clean clone of commit 91dd7e2 with an empty HOME, on
 2026-12-26 (18.0 minutes on 8 cores). It ran ``signoff run signoff/nukiva.toml`` and
-``signoff run signoff/input_stage.toml``.
+``signoff run signoff/input_stage.toml``. The phase margins come from
+``signoff sim signoff/nukiva.toml stability`` at tt, slow and fast on
+commit 2db1ff4, with the same netlists.
 
 The source column says which netlist a figure comes from. "Extracted
 input stage" means that A1, A2 and the gain network are simulated from
@@ -220,23 +222,23 @@ run at that corner.
    * - Phase margin, input pair, differential loop
      - at least 45
      - deg
-     - 112.4
-     - 114.9
-     - 109.7
+     - 104.2
+     - 107.8
+     - 99.3
      - extracted input stage
    * - Phase margin, input pair, common-mode loop
      - at least 45
      - deg
-     - 90.6
-     - 108.8
-     - 65.9
+     - 79.5
+     - 95.0
+     - 57.1
      - extracted input stage
    * - Phase margin, difference stage
      - at least 45
      - deg
-     - 77.9
-     - 93.6
-     - 57.7
+     - 68.7
+     - 82.7
+     - 50.1
      - extracted input stage
    * - Start-up after the end of a 10 us supply ramp
      - at most 200
@@ -571,11 +573,11 @@ What was not run
 - The model is compared with the transistors on the offset alone. Its
   gain, poles, CMRR and supply current are copied from block runs and
   are not checked against the transistors in a separate run.
-- At the corner crossings (``make crossings`` on commit 4d25d9e, see
+- At the corner crossings (``make crossings`` on commit 2db1ff4, see
   Corner crossings) every row is met except the saturation margin at
   ff_low_hot, fs_low_hot and ff_rc_worst (-11.4, -5.3 and -16.1 mV). CMRR
-  with 30 mismatch samples was run at ff_low_hot and ff_rc_worst only
-  (87.2 and 88.2 dB at worst).
+  with 30 mismatch samples was run at ff_low_hot and ff_rc_worst only, on
+  commit 4d25d9e (87.2 and 88.2 dB at worst).
 
 ``signoff/pending`` lists every row that is not yet met and every part
 that is not yet built.

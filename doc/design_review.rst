@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before design work, a second review added two cases
 later, a review of the first landed design added the F cases, and the
 drawing of the input stage added the L cases, and the work on the model,
-the decoder's flow and the last planted faults added the V cases. The
-table lists each
-finding with the case that fails, its severity, the fix and the test or
-run that covers it. Runs are runs of ``signoff/nukiva.toml`` (schematic
+the decoder's flow and the last planted faults added the V cases. A test
+of the loop-gain measurement on a known loop added M1. The table lists
+each finding with the case that fails, its severity, the fix and the test
+or run that covers it. Runs are runs of ``signoff/nukiva.toml`` (schematic
 up to the F cases, with the extracted input stage from the L cases on),
 and crossing runs of ``benches/crossings.toml``.
 
@@ -404,3 +404,10 @@ and crossing runs of ``benches/crossings.toml``.
      - goals on the slow and fast supply current against tt, the
        power_every_corner row and goal, and the rows bias_resistor_thermal
        and bias_resistor_flicker
+   * - M1
+     - The stability bench took the current ratio as i/(1 + i), so every
+       phase margin read 7 to 14 deg high.
+     - serious
+     - Ti = -i/(1 + i) in benches/loop_gain.control, tested on a known
+       loop.
+     - tests/test_loop_gain.py and the stability rows

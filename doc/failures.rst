@@ -209,6 +209,32 @@ Phase margin read on the wrong branch
    *Fix.* A phase that starts above +90 deg is moved down by 360 deg
    before the margin is read.
 
+Phase margins read high by the current ratio's sign
+   *Symptom.* The stability bench's phase margins were 7 to 14 deg above
+   the loops' own: 112.4, 90.6 and 77.9 deg at tt for the input
+   differential, input common-mode and difference-stage loops in the
+   clean-clone CI of commit 91dd7e2, against 104.2, 79.5 and 68.7 deg with
+   the ratio corrected (``signoff sim`` of the stability bench at tt on
+   commit 2db1ff4, extracted input stage). The difference stage's 57.7 deg
+   at fast, shown as meeting its 55 deg goal, is 50.1 deg.
+   *Cause.* The bench took the current-injection ratio as
+   Ti = i/(1 + i), with i the current through the test source. That
+   current flows from the amplifier's side into the injected node, so
+   the amplifier returns i, the forward side takes 1 + i and
+   Ti = -i/(1 + i). Near crossover Ti does not dominate Tv, and the
+   combined loop gain there came out wrong. No test held the
+   measurement to a loop with a known answer.
+   *Fix.* The combination and the margin reading are one script,
+   benches/loop_gain.control, with Ti = -i/(1 + i). tests/test_loop_gain.py
+   runs it on a transconductor loop with a known return ratio, with one
+   pole and with a second pole at 10 MHz, and agrees within 1e-8 and
+   0.02 deg (90.63 and 45.49 deg). With the old sign the same test fails
+   by 2.2 and 9.8 times the return ratio. A scratch deck that breaks the
+   difference stage at A3's inverting input gives 68.7, 82.7 and 50.3 deg
+   at tt, slow and fast, within 0.3 deg of the bench. Every 45 deg row
+   holds, and the difference stage's 55 deg goal stands on the pending
+   list.
+
 Margins at both ends of the bias spread
 ---------------------------------------
 

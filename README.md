@@ -29,7 +29,7 @@ The macro is a three-op-amp instrumentation amplifier. Two input OTAs (A1, A2) s
 
 ## Results
 
-A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench builds its own macro netlist around the same extracted input stage. The margin bench is the exception: it probes devices by name, so it builds A1 and A2 from the schematic ota cell and the gain network. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from `.ci/run` on a clean clone of commit 91dd7e2 beside the shared lock, with an empty HOME, on 2026-12-26: exit 0 in 18.0 minutes on 8 cores and 121.8 CPU-minutes (user plus system time from /usr/bin/time), SIGNOFF PASS for the input stage, and SIGNOFF OPEN for the macro, whose open items are the saturation margin row and three goals on the pending list, with the lock check passed and every planted fault caught. A working-tree sign-off run of the same design on the same day, before the carry_steps bench was added, gave the same figures on every row that it had. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown.
+A1, A2 and the gain network are drawn (the input stage, below). Every whole-macro figure comes from `signoff run signoff/nukiva.toml`, which simulates the input stage from its extracted netlist (devices and wiring capacitance, Magic) and the bias, the trim DAC, the decoder and A3 from their schematics with estimated wire loads. The trim bench builds its own macro netlist around the same extracted input stage. The margin bench is the exception: it probes devices by name, so it builds A1 and A2 from the schematic ota cell and the gain network. The model rows compare the Verilog-A model, built from block runs of the same sign-off run, with the transistors. The figures below come from `.ci/run` on a clean clone of commit 91dd7e2 beside the shared lock, with an empty HOME, on 2026-12-26: exit 0 in 18.0 minutes on 8 cores and 121.8 CPU-minutes (user plus system time from /usr/bin/time), SIGNOFF PASS for the input stage, and SIGNOFF OPEN for the macro, whose open items are on the pending list, with the lock check passed and every planted fault caught. A working-tree sign-off run of the same design on the same day, before the carry_steps bench was added, gave the same figures on every row that it had. The phase margins come from `signoff sim signoff/nukiva.toml stability` at tt, slow and fast on commit 2db1ff4, with the same netlists. Where a bench prints several values (trim codes, held bridge levels, mismatch samples), the worst is shown.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -37,9 +37,9 @@ A1, A2 and the gain network are drawn (the input stage, below). Every whole-macr
 | input stage gain alone (input_gain bench, signoff/input_stage.toml) | 33.68 to 34.28 dB | 33.97 | 33.97 | 33.94 |
 | output swing for 6 mV pp (gain bench) | 540 to 660 mV | 598.7 | 599.0 | 595.6 |
 | -3 dB bandwidth (bandwidth bench) | at least 10 kHz | 18.44 | 13.69 | 24.73 |
-| phase margin, input differential (stability bench) | at least 45 deg | 112.4 | 114.9 | 109.7 |
-| phase margin, input common mode | at least 45 deg | 90.6 | 108.8 | 65.9 |
-| phase margin, difference stage | at least 45 deg | 77.9 | 93.6 | 57.7 |
+| phase margin, input differential (stability bench) | at least 45 deg | 104.2 | 107.8 | 99.3 |
+| phase margin, input common mode | at least 45 deg | 79.5 | 95.0 | 57.1 |
+| phase margin, difference stage | at least 45 deg | 68.7 | 82.7 | 50.1 |
 | A1 open-loop gain into its load (open_loop bench, project row) | at least 74 dB | 90.2 | 92.0 | 80.6 |
 | input noise, 0.5 Hz to 1 kHz (noise bench) | at most 8 uVrms | | 7.49 at 70 C | |
 | offset after trim, 30 samples (trim bench) | at most 60 uV | 34.1 | | |
@@ -84,7 +84,7 @@ The margins beyond the specification are signoff goals, bounds on the run's wors
 | trim range, each sign | 7.5 to 11.5 mV | 7.71 to 10.51 mV | met |
 | bandwidth | at least 12 kHz | 13.69 kHz (slow) | met |
 | noise, slow at 70 C | at most 7.4 uVrms | 7.49 uVrms (code +127) | pending |
-| phase margin, every loop | at least 55 deg | 57.7 deg (difference stage, fast) | met |
+| phase margin, every loop | at least 55 deg | 50.1 deg (difference stage, fast) | pending |
 | saturation margin | at least 20 mV | -8.88 mV (fast) | pending |
 | power at tt | at most 13 uW | 12.55 uW | met |
 | power at every corner | at most 20 uW | 18.87 uW (fast) | met |
@@ -97,7 +97,7 @@ Four planted faults of the macro and one of the layout are caught: the nulling r
 
 The model records run outside CI and were not rerun after the bias and OTA changes: `make model-montecarlo` (model card and 150 transistor mismatch samples of 2026-12-26, on commit f57b1ae's design, 2000 model samples, seed 1) trimmed every sample in one pass, with the largest residual at 42.3 uV (doc/records/model_montecarlo.txt). `make model-linearity` found no code whose ±3 mV sweep leaves 0.30 to 0.90 V at out (doc/records/model_linearity.txt). doc/datasheet.rst is the user guide, with the model's parameters and the plots.
 
-The corner crossings (`make crossings` on commit 4d25d9e, 14 minutes on 4 workers) meet every row except the saturation margin at ff_low_hot, fs_low_hot and ff_rc_worst (-11.4, -5.3 and -16.1 mV). CMRR over 30 mismatch samples at ff_low_hot and ff_rc_worst is 87.2 and 88.2 dB at worst. doc/crossings.rst has the tables.
+The corner crossings (`make crossings` on commit 2db1ff4, 16.5 minutes on 6 workers) meet every row except the saturation margin at ff_low_hot, fs_low_hot and ff_rc_worst (-11.4, -5.3 and -16.1 mV). The difference stage's phase margin at ff_low_hot, 48.9 deg, lies below the 55 deg goal. CMRR over 30 mismatch samples at ff_low_hot and ff_rc_worst (on commit 4d25d9e, with the same circuits) is 87.2 and 88.2 dB at worst. doc/crossings.rst has the tables.
 
 Rows and goals that are not yet met, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
