@@ -409,12 +409,16 @@ The trim pins take a signed code in two's complement, trim7 being the
 sign bit. Code +5 is 0000 0101 and code -5 is 1111 1011. Code -128
 (1000 0000) acts as -127, so the range is -127 to +127. A positive code
 moves out up. One code moves the input-referred offset by about 70 uV at
-tt, and code +127 moves it by the trim range in the results table. Every
-one-code step is positive. The smallest, 35.1 uV at tt, lies across
-±63/±64, where the DAC's top carry falls short by about half an LSB.
+tt, and code +127 moves it by the trim range in the results table.
+Without mismatch every one-code step is positive. The smallest, 35.1 uV
+at tt, lies across ±63/±64, where the DAC's top carry falls short by
+about half an LSB. With device mismatch the steps across ±31/±32 and
+±63/±64 can be negative.
 
-You trim each part once at 27 C, with the bridge at zero imbalance and
-vref at 0.6 V. Read out - vref at each step:
+You trim each part once at 27 C and vdd = 1.2 V, with the bridge at zero
+imbalance and vref at 0.6 V. At vdd = 1.08 V the procedure can stop at
+code +64, where out comes within 50 mV of vdd. Read out - vref at each
+step:
 
 1. Read at code 0. A positive reading sets the search to negative codes,
    a negative one to positive codes.
@@ -500,7 +504,7 @@ writes (``nukiva_model.spice`` in its run folder). The model contains:
 - the common-mode error ``cmrr_db``, referred to a bridge common mode of
   ``vcm_nominal``. The model bench takes it from the macro without
   mismatch (119.4 dB at tt), so set it to a mismatch figure, such as the
-  88.8 dB worst case of the results table, when you simulate a system's
+  85.8 dB worst case of the results table, when you simulate a system's
   common-mode rejection;
 - the supply current with pd low (``supply_on``) and high
   (``supply_off``);

@@ -5,11 +5,12 @@ The plan was reviewed before design work, a second review added two cases
 later, a review of the first landed design added the F cases, and the
 drawing of the input stage added the L cases, and the work on the model,
 the decoder's flow and the last planted faults added the V cases. A test
-of the loop-gain measurement on a known loop added M1. The table lists
-each finding with the case that fails, its severity, the fix and the test
-or run that covers it. Runs are runs of ``signoff/nukiva.toml`` (schematic
-up to the F cases, with the extracted input stage from the L cases on),
-and crossing runs of ``benches/crossings.toml``.
+of the loop-gain measurement on a known loop added M1, and three
+corrections to the datasheet added M2. The table lists each finding
+with the case that fails, its severity, the fix and the test or run that
+covers it. Runs are runs of ``signoff/nukiva.toml`` (schematic up to the
+F cases, with the extracted input stage from the L cases on), and
+crossing runs of ``benches/crossings.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -411,3 +412,10 @@ and crossing runs of ``benches/crossings.toml``.
      - Ti = -i/(1 + i) in benches/loop_gain.control, tested on a known
        loop.
      - tests/test_loop_gain.py and the stability rows
+   * - M2
+     - The datasheet named no trim supply (at 1.08 V the trim can stop),
+       held every step positive under mismatch and quoted 88.8 dB for
+       cmrr_db.
+     - minor
+     - Trim at 1.2 V, steps positive without mismatch only, 85.8 dB.
+     - the datasheet's Offset trim and model sections
