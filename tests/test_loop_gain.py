@@ -11,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "known_loop.spice"
+PARAMETERS = ".param gm=1m feedback_c=1e-18"
 
 # Known loop of the deck
 OUTPUT_R = 1e6
@@ -46,7 +47,9 @@ def true_margin(gm, feedback_c):
 
 def run_deck(tmp_path, gm="1m", feedback_c="1e-18", drop=None):
     """Run the known loop, without the deck line that holds drop, and return the result and text."""
-    text = DECK.read_text().replace(".param gm=1m feedback_c=1e-18", f".param gm={gm} feedback_c={feedback_c}")
+    text = DECK.read_text()
+    assert text.count(PARAMETERS) == 1, f"the deck has no single '{PARAMETERS}' line"
+    text = text.replace(PARAMETERS, f".param gm={gm} feedback_c={feedback_c}")
     if drop is not None:
         lines = text.splitlines()
         kept = [line for line in lines if drop not in line]
